@@ -1,0 +1,41 @@
+Fagra line sensitivity
+* =============================================================================
+* line.sp  VREF line sensitivity of the core
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+vdd   vdd   0  {vdd}
+vss2  vss2  0  0
+xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
+cload vref  0  2p
+
+* The loop has a zero-current solution, so start the solver near the
+* conducting state and check the supply current at every point.
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
+
+.param idd_min = 0.4n
+
+.control
+set num_threads=1
+dc vdd 1.6 3.3 0.05
+
+* supply current at each point
+let idd = -i(vdd)
+print idd
+
+* conduction check
+meas dc idd_low min idd
+meas dc vref_lo min v(vref)
+meas dc vref_hi max v(vref)
+meas dc vref_mean avg v(vref)
+let ls = (vref_hi - vref_lo) / (1.7 * vref_mean) * 100
+if idd_low > 0.4e-9
+  echo "ls_pct_per_v = $&ls"
+else
+  echo "loop not conducting: lowest supply current $&idd_low A"
+end
+.endc
+.end
