@@ -1,0 +1,109 @@
+Fagra stage-1 headroom and output ceiling
+* =============================================================================
+* headroom.sp  Stage-1 output range, headroom and stage-2 current
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+.csparam vdd_nominal = {vdd}
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+* The dc sweep moves the dc value; each transient record alters the PWL.
+vsup  vsup  0    dc {vdd} pwl(0 0 1u 3.3)
+rsup  vsup  vdd  20
+vss2  vss2  0    0
+xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
+cload vref  0    2p
+
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
+
+.control
+set num_threads=1
+
+* -----------------------------------------------------------------------------
+* Supply sweep
+* -----------------------------------------------------------------------------
+dc vsup 1.6 3.3 0.05
+
+let idd = -i(vsup)
+print idd
+let idd_low = vecmin(idd)
+set idd_low = "$&idd_low"
+
+let vo_max_dc         = vecmax(v(vo))
+let vo_above_vref_v   = vecmin(v(vo) - v(vref))
+let stage2_current_na = vecmin(i(vss2)) * 1e9
+let vg_headroom_v     = vecmin(v(vdd) - v(xdut.x1.vg))
+set vo_max_dc = "$&vo_max_dc"
+
+if $idd_low gt 0.4e-9
+  echo "vo_above_vref_v = $&vo_above_vref_v"
+  echo "stage2_current_na = $&stage2_current_na"
+  echo "vg_headroom_v = $&vg_headroom_v"
+else
+  echo "loop not conducting in the sweep: lowest supply current $idd_low A"
+end
+
+* -----------------------------------------------------------------------------
+* Supply ramps and dip
+* -----------------------------------------------------------------------------
+* Each record keeps its VO peak and end current in variables, since every
+* transient leaves the earlier plots out of reach.
+alter @vsup[pwl] = [ 0 0 1u 3.3 ]
+tran 1u 6m 0 10u
+let peak = vecmax(v(vo))
+let idd_end = -i(vsup)[length(time) - 1]
+set vo_max_ramp_1u = "$&peak"
+set idd_ramp_1u    = "$&idd_end"
+
+alter @vsup[pwl] = [ 0 0 100u 3.3 ]
+tran 1u 6m 0 10u
+let peak = vecmax(v(vo))
+let idd_end = -i(vsup)[length(time) - 1]
+set vo_max_ramp_100u = "$&peak"
+set idd_ramp_100u    = "$&idd_end"
+
+let high = vdd_nominal
+set high = "$&high"
+alter @vsup[pwl] = [ 0 $high 1m $high 1.1m 0.8 2.1m 0.8 2.2m $high ]
+tran 1u 8m 0 10u
+let peak = vecmax(v(vo))
+let idd_start = -i(vsup)[0]
+let idd_end = -i(vsup)[length(time) - 1]
+set vo_max_dip    = "$&peak"
+set idd_dip_start = "$&idd_start"
+set idd_dip       = "$&idd_end"
+
+echo "vo_max_dc_v = $vo_max_dc"
+echo "vo_max_ramp_1u_v = $vo_max_ramp_1u"
+echo "vo_max_ramp_100u_v = $vo_max_ramp_100u"
+echo "vo_max_dip_v = $vo_max_dip"
+echo "idd_end_ramp_1u = $idd_ramp_1u"
+echo "idd_end_ramp_100u = $idd_ramp_100u"
+echo "idd_start_dip = $idd_dip_start"
+echo "idd_end_dip = $idd_dip"
+
+* -----------------------------------------------------------------------------
+* Highest VO over the sweep and the records
+* -----------------------------------------------------------------------------
+let vo_max_v = $vo_max_dc
+if $vo_max_ramp_1u gt vo_max_v
+  let vo_max_v = $vo_max_ramp_1u
+end
+if $vo_max_ramp_100u gt vo_max_v
+  let vo_max_v = $vo_max_ramp_100u
+end
+if $vo_max_dip gt vo_max_v
+  let vo_max_v = $vo_max_dip
+end
+
+let conducting = ($idd_low gt 0.4e-9) and ($idd_ramp_1u gt 0.4e-9) and ($idd_ramp_100u gt 0.4e-9)
+let conducting = conducting and ($idd_dip_start gt 0.4e-9) and ($idd_dip gt 0.4e-9)
+if conducting
+  echo "vo_max_v = $&vo_max_v"
+else
+  echo "loop not conducting in the sweep or at a record's start or end: no VO ceiling"
+end
+.endc
+.end

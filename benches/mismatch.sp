@@ -1,0 +1,33 @@
+Fagra VREF mismatch sample
+* =============================================================================
+* mismatch.sp  VREF of one mismatch sample at the op
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+vdd   vdd   0  {vdd}
+vss2  vss2  0  0
+xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
+cload vref  0  2p
+
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
+
+.control
+set num_threads=1
+op
+
+let idd = -i(vdd)
+print idd
+
+if idd gt 0.4e-9
+  let vref_v = v(vref)
+  let vo_v   = v(vo)
+  echo "vref_v = $&vref_v"
+  echo "vo_v = $&vo_v"
+else
+  echo "loop not conducting: supply current $&idd A"
+end
+.endc
+.end

@@ -1,0 +1,90 @@
+Fagra restart after a supply dip
+* =============================================================================
+* restart.sp  VO and VREF restart time after a dip to 0.8 V
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+.param dip  = 1m
+.param up   = 3m
+.param edge = 100u
+.param low  = 0.8
+.csparam dip  = {dip}
+.csparam up   = {up}
+.csparam edge = {edge}
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+* The op uses the dc value, the transient the ramp from zero.
+vsup  vsup  0    dc {vdd} pwl(0 0  {edge} {vdd}  {up} {vdd}  {up+edge} {low}
++                         {up+edge+dip} {low}  {up+2*edge+dip} {vdd})
+rsup  vsup  vdd  20
+vss2  vss2  0    0
+xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
+cload vref  0    2p
+
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
+
+.control
+set num_threads=1
+
+* -----------------------------------------------------------------------------
+* Final values from a conducting op
+* -----------------------------------------------------------------------------
+* Kept as variables: the op plot is out of reach once the transient runs.
+op
+let idd = -i(vsup)
+print idd
+set idd_op  = "$&idd"
+set vo_op   = "$&v(vo)"
+set vref_op = "$&v(vref)"
+
+* -----------------------------------------------------------------------------
+* Dip and return
+* -----------------------------------------------------------------------------
+* The 20 us step cap keeps a 1 s hold to about 50 000 points; the circuit is
+* quiet during the hold and the edges are breakpoints.
+let tstop = up + 2 * edge + dip + 6m
+set tstop = "$&tstop"
+tran 1u $tstop 0 20u
+
+let idd_end = -i(vsup)[length(time) - 1]
+print idd_end
+
+* -----------------------------------------------------------------------------
+* Settling of VO and VREF from the supply's return
+* -----------------------------------------------------------------------------
+if $idd_op gt 0.4e-9
+  let settle_from = up + 2 * edge + dip
+  let settle_band = 0.01
+
+  let settle_wave  = v(vo)
+  let settle_final = $vo_op
+  .include $ROOT/benches/lib/settle.spi
+  let vo_ok   = settle_ok
+  let vo_time = settle_time
+
+  let settle_wave  = v(vref)
+  let settle_final = $vref_op
+  .include $ROOT/benches/lib/settle.spi
+  let vref_ok   = settle_ok
+  let vref_time = settle_time
+
+  if vo_ok and vref_ok
+    let vo_ms      = vo_time * 1e3
+    let vref_ms    = vref_time * 1e3
+    let restart_ms = vo_ms
+    if vref_ms gt vo_ms
+      let restart_ms = vref_ms
+    end
+    echo "vo_restart_ms = $&vo_ms"
+    echo "vref_restart_ms = $&vref_ms"
+    echo "restart_ms = $&restart_ms"
+  else
+    echo "no restart: VO settled $&vo_ok, VREF settled $&vref_ok by the end of the record"
+  end
+else
+  echo "loop not conducting at the op: supply current $idd_op A"
+end
+.endc
+.end

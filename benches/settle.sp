@@ -1,0 +1,64 @@
+Fagra VREF settling after a supply ramp
+* =============================================================================
+* settle.sp  VREF settling time after a 100 us supply ramp
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+.param ramp = 100u
+.csparam ramp = {ramp}
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+* The op uses the dc value, the transient the ramp from zero.
+vsup  vsup  0    dc {vdd} pwl(0 0 {ramp} {vdd})
+rsup  vsup  vdd  20
+vss2  vss2  0    0
+xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
+cload vref  0    2p
+
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
+
+.control
+set num_threads=1
+
+* -----------------------------------------------------------------------------
+* Final value from a conducting op
+* -----------------------------------------------------------------------------
+* Kept as variables: the op plot is out of reach once the transient runs.
+op
+let idd = -i(vsup)
+print idd
+set idd_op  = "$&idd"
+set vo_op   = "$&v(vo)"
+set vref_op = "$&v(vref)"
+
+* -----------------------------------------------------------------------------
+* Ramp
+* -----------------------------------------------------------------------------
+tran 1u 10m 0 10u
+
+let idd_end = -i(vsup)[length(time) - 1]
+print idd_end
+
+* -----------------------------------------------------------------------------
+* Settling of VREF
+* -----------------------------------------------------------------------------
+if $idd_op gt 0.4e-9
+  let settle_from  = ramp
+  let settle_band  = 0.01
+  let settle_wave  = v(vref)
+  let settle_final = $vref_op
+  .include $ROOT/benches/lib/settle.spi
+
+  if settle_ok
+    let settle_ms = settle_time * 1e3
+    echo "settle_ms = $&settle_ms"
+  else
+    echo "VREF does not settle within 1% of the op value $vref_op V by 10 ms"
+  end
+else
+  echo "loop not conducting at the op: supply current $idd_op A"
+end
+.endc
+.end

@@ -1,0 +1,82 @@
+Fagra start-up after a supply ramp
+* =============================================================================
+* startup.sp  VO and VREF start-up time after a supply ramp
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+.param ramp = 100u
+.csparam ramp = {ramp}
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+* The op uses the dc value, the transient the ramp from zero.
+vsup  vsup  0    dc {vdd} pwl(0 0 {ramp} {vdd})
+rsup  vsup  vdd  20
+vss2  vss2  0    0
+xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
+cload vref  0    2p
+
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
+
+.control
+set num_threads=1
+
+* -----------------------------------------------------------------------------
+* Final values from a conducting op
+* -----------------------------------------------------------------------------
+* Kept as variables: the op plot is out of reach once the transient runs.
+op
+let idd = -i(vsup)
+print idd
+set idd_op  = "$&idd"
+set vo_op   = "$&v(vo)"
+set vref_op = "$&v(vref)"
+
+* -----------------------------------------------------------------------------
+* Ramp
+* -----------------------------------------------------------------------------
+let tstop = ramp + 6m
+set tstop = "$&tstop"
+tran 1u $tstop 0 10u
+
+let idd_end = -i(vsup)[length(time) - 1]
+print idd_end
+
+* -----------------------------------------------------------------------------
+* Settling of VO and VREF
+* -----------------------------------------------------------------------------
+if $idd_op gt 0.4e-9
+  let settle_from = ramp
+  let settle_band = 0.01
+
+  let settle_wave  = v(vo)
+  let settle_final = $vo_op
+  .include $ROOT/benches/lib/settle.spi
+  let vo_ok   = settle_ok
+  let vo_time = settle_time
+
+  let settle_wave  = v(vref)
+  let settle_final = $vref_op
+  .include $ROOT/benches/lib/settle.spi
+  let vref_ok   = settle_ok
+  let vref_time = settle_time
+
+  if vo_ok and vref_ok
+    let vo_ms    = vo_time * 1e3
+    let vref_ms  = vref_time * 1e3
+    let start_ms = vo_ms
+    if vref_ms gt vo_ms
+      let start_ms = vref_ms
+    end
+    echo "vo_start_ms = $&vo_ms"
+    echo "vref_start_ms = $&vref_ms"
+    echo "start_ms = $&start_ms"
+  else
+    echo "no start-up: VO settled $&vo_ok, VREF settled $&vref_ok by the end of the record"
+  end
+else
+  echo "loop not conducting at the op: supply current $idd_op A"
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+Fagra temperature coefficient
+* =============================================================================
+* tc.sp  VREF temperature coefficient of the core, box method
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+vdd   vdd   0  {vdd}
+vss2  vss2  0  0
+xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
+cload vref  0  2p
+
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
+
+.control
+set num_threads=1
+dc temp 0 70 2
+
+* supply current at each point
+let idd = -i(vdd)
+print idd
+
+* conduction check
+let idd_low = vecmin(idd)
+if idd_low > 0.4e-9
+  let box_wave = v(vref)
+  let box_span = 70
+  .include $ROOT/benches/lib/box_spread.spi
+  if box_ok
+    let tc = box_spread * 1e6
+    echo "tc_ppm_per_c = $&tc"
+  end
+else
+  echo "loop not conducting: lowest supply current $&idd_low A"
+end
+.endc
+.end

@@ -1,0 +1,169 @@
+Fagra whole circuit with its controller
+* =============================================================================
+* top.sp  Whole circuit under ripple, with test-mode frames
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+.include $ROOT/cells/fagra_top.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* -----------------------------------------------------------------------------
+* Main supply through the cell and wiring
+* -----------------------------------------------------------------------------
+.param edge   = 5n
+.param ripple = {vdd > 2.45 ? -0.1 : 0.1}
+
+* The 100 mV ripple is added below the supply at the top of the range and
+* above it at the bottom, so the pin stays inside 1.6 to 3.3 V.
+vsrc   src   0    pwl(0 0  10u 0  110u {vdd})
+vrip   rip   src  pulse(0 {ripple} 6m 20n 20n 480n 1u 1000)
+rsrc   rip   vdd  20
+
+* -----------------------------------------------------------------------------
+* Logic supply, reset and tester
+* -----------------------------------------------------------------------------
+vvddl  vddl    0  pwl(0 0  1.11m 0  1.21m {vddl})
+vrst   rst_src 0  pwl(0 0  1.3m 0  {1.3m+edge} {vddl})
+vtck   tck_src 0  pulse(0 {vddl} 7.105m {edge} {edge} {5u-edge} 10u)
+.include $ROOT/benches/top_frames.inc
+
+rrst   rst_src rst_n  1k
+rtck   tck_src tck    1k
+rtm    tm_src  tm     1k
+
+* -----------------------------------------------------------------------------
+* Controller
+* -----------------------------------------------------------------------------
+abridge_in  [tck rst_n tm]  [tck_d rst_n_d tm_d]  bridge_in
+actrl       [tck_d rst_n_d tm_d]  [vo_d vref_d out_d gnd_d]  ctrl_logic
+abridge_out [vo_d vref_d out_d gnd_d]  [c_vo c_vref c_out c_gnd]  bridge_out
+
+* One threshold for both levels: a band in between turns a clock edge into
+* two rising edges on the Verilog side.
+.model bridge_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
+.model bridge_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n
+
+* ngspice folds this line to lower case, so the project path must be too.
+.model ctrl_logic d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/ctrl/fagra_ctrl.vvp"]
+
+xbvo   s_vo   c_vo   vddl 0  sg13g2_buf_1
+xbvr   s_vref c_vref vddl 0  sg13g2_buf_1
+xbout  s_out  c_out  vddl 0  sg13g2_buf_1
+xbgnd  s_gnd  c_gnd  vddl 0  sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Circuit and loads
+* -----------------------------------------------------------------------------
+xtop   vdd vddl 0 vref pad s_vo s_vref s_out s_gnd  fagra_top
+cref   vref  0  2p
+cpad   pad   0  30p
+
+.nodeset v(xtop.vo)=0.8 v(vref)=0.4 v(xtop.vbp)={vdd-0.5} v(xtop.loop)={vdd-0.5}
+
+.control
+set num_threads=1
+
+* test-off reference
+op
+let vo_op   = v(xtop.vo)
+let vref_op = v(vref)
+let idd_op  = -i(vsrc)
+echo "top: operating point VO $&vo_op V, VREF $&vref_op V, supply $&idd_op A"
+if idd_op < 0.4e-9
+  echo "top: loop not conducting at the operating point"
+end
+
+tran 200n 12m
+let failures = 0
+meas tran vdd_set find v(src) at=5m
+let high = 0.5 * vdd_set
+
+* start-up within 5 ms of the ramp end, then held until the frames
+let vref_gap = abs(v(vref) - vref_op)
+let vo_gap   = abs(v(xtop.vo) - vo_op)
+meas tran vref_dev max vref_gap from=5.11m to=7.1m
+meas tran vo_dev   max vo_gap   from=5.11m to=7.1m
+let vref_hold_error = vref_dev / vref_op * 100
+let vo_hold_error   = vo_dev / vo_op * 100
+if (vref_hold_error > 1) or (idd_op < 0.4e-9)
+  let failures = failures + 1
+  echo "top: VREF off its operating point by $&vref_hold_error %"
+end
+if vo_hold_error > 1
+  let failures = failures + 1
+  echo "top: VO off its operating point by $&vo_hold_error %"
+end
+
+* supply at the pin kept inside the range under ripple
+meas tran pin_min min v(vdd) from=0.2m to=12m
+meas tran pin_max max v(vdd) from=0.2m to=12m
+echo "top: pin from $&pin_min to $&pin_max V"
+if (pin_min < 1.599) or (pin_max > 3.301)
+  let failures = failures + 1
+end
+
+* gates stay open while VDDL is late and under reset
+meas tran early_vo   max v(xtop.h_vo)   from=0.2m to=7.1m
+meas tran early_vref max v(xtop.h_vref) from=0.2m to=7.1m
+meas tran early_out  max v(xtop.h_out)  from=0.2m to=7.1m
+meas tran early_gnd  max v(xtop.h_gnd)  from=0.2m to=7.1m
+let early = max(max(early_vo, early_vref), max(early_out, early_gnd))
+echo "top: highest enable before the frames $&early V"
+if early > 0.1 * vdd_set
+  let failures = failures + 1
+end
+
+* wrong key leaves the mux open
+meas tran wrong_out max v(xtop.h_out) from=7.1m to=7.5m
+meas tran wrong_vo  max v(xtop.h_vo)  from=7.1m to=7.5m
+if max(wrong_out, wrong_vo) > high
+  let failures = failures + 1
+  echo "top: a gate closed after the wrong key"
+end
+
+* no pair closes together at any time
+let pair_inputs = v(xtop.h_vo) * v(xtop.h_vref)
+let pair_pad    = v(xtop.h_out) * v(xtop.h_gnd)
+meas tran both_inputs max pair_inputs from=0.2m to=12m
+meas tran both_pad    max pair_pad    from=0.2m to=12m
+if max(both_inputs, both_pad) > high * high
+  let failures = failures + 1
+  echo "top: two gates of one pair closed together"
+end
+
+* selections through the follower, only where the test path is specified
+meas tran pad_vo   find v(pad) at=9.39m
+meas tran pad_vref find v(pad) at=11.34m
+meas tran pad_gnd  find v(pad) at=11.95m
+meas tran sel_vo   find v(xtop.h_vo)   at=8.5m
+meas tran sel_vref find v(xtop.h_vref) at=10.5m
+let pad_vo_error   = abs(pad_vo - vo_op) * 1000
+let pad_vref_error = abs(pad_vref - vref_op) * 1000
+echo "top: pad $&pad_vo V for VO, $&pad_vref V for VREF, $&pad_gnd V grounded"
+if (sel_vo < high) or (sel_vref < high)
+  let failures = failures + 1
+  echo "top: an input gate did not close"
+end
+if vdd_set > 2.45
+  if (pad_vo_error > 12) or (pad_vref_error > 12)
+    let failures = failures + 1
+    echo "top: pad error $&pad_vo_error mV for VO, $&pad_vref_error mV for VREF"
+  end
+end
+if abs(pad_gnd) > 0.005
+  let failures = failures + 1
+end
+
+* supply current with test mode off, before the ripple
+meas tran idd_avg avg i(vsrc) from=5m to=6m
+let idd = -idd_avg * 1e9
+let vref_v = vref_op
+let vo_v = vo_op
+
+echo "vref_v = $&vref_v"
+echo "vo_v = $&vo_v"
+echo "idd_na = $&idd"
+echo "vref_hold_error_pct = $&vref_hold_error"
+echo "failures = $&failures"
+.endc
+.end
