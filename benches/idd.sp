@@ -2,18 +2,32 @@ Fagra main supply current
 * =============================================================================
 * idd.sp  Main supply current, averaged at the end of a transient
 * =============================================================================
-* Core only for now: the row asks for the top circuit with test mode off,
-* and this bench moves to it once the top-level cells exist.
 .include $ROOT/cells/fagra_core.spice
+.include $ROOT/cells/fagra_top.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+vsup  vsup  0    pwl(0 0 100u {vdd})
+rsup  vsup  vdd  20
+vvddl vddl  0    pwl(0 0 1.1m 0 1.2m {vddl})
+
+* -----------------------------------------------------------------------------
+* Test mode off
+* -----------------------------------------------------------------------------
+vsel  sel   0    0
+xbvo  s_vo   sel  vddl 0  sg13g2_buf_1
+xbvr  s_vref sel  vddl 0  sg13g2_buf_1
+xbout s_out  sel  vddl 0  sg13g2_buf_1
+xbgnd s_gnd  sel  vddl 0  sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Circuit
 * -----------------------------------------------------------------------------
-vsup  vsup  0    pwl(0 0 100u {vdd})
-rsup  vsup  vdd  20
-vss2  vss2  0    0
-xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
-cload vref  0    2p
+xdut  vdd vddl 0 vref pad s_vo s_vref s_out s_gnd  fagra_top
+cref  vref  0  2p
+cpad  pad   0  30p
 
 .control
 set num_threads=1

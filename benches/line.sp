@@ -27,13 +27,15 @@ let idd = -i(vdd)
 print idd
 
 * conduction check
-meas dc idd_low min idd
-meas dc vref_lo min v(vref)
-meas dc vref_hi max v(vref)
-meas dc vref_mean avg v(vref)
-let ls = (vref_hi - vref_lo) / (1.7 * vref_mean) * 100
+let idd_low = vecmin(idd)
 if idd_low > 0.4e-9
-  echo "ls_pct_per_v = $&ls"
+  let box_wave = v(vref)
+  let box_span = 1.7
+  .include $ROOT/benches/lib/box_spread.spi
+  if box_ok
+    let ls = box_spread * 100
+    echo "ls_pct_per_v = $&ls"
+  end
 else
   echo "loop not conducting: lowest supply current $&idd_low A"
 end

@@ -58,30 +58,19 @@ if $idd_op gt 0.4e-9
   let settle_from = up + 2 * edge + dip
   let settle_band = 0.01
 
-  let settle_wave  = v(vo)
-  let settle_final = $vo_op
-  .include $ROOT/benches/lib/settle.spi
-  let vo_ok   = settle_ok
-  let vo_time = settle_time
+  let pair_vo_wave    = v(vo)
+  let pair_vo_final   = $vo_op
+  let pair_vref_wave  = v(vref)
+  let pair_vref_final = $vref_op
+  .include $ROOT/benches/lib/settle_pair.spi
 
-  let settle_wave  = v(vref)
-  let settle_final = $vref_op
-  .include $ROOT/benches/lib/settle.spi
-  let vref_ok   = settle_ok
-  let vref_time = settle_time
-
-  if vo_ok and vref_ok
-    let vo_ms      = vo_time * 1e3
-    let vref_ms    = vref_time * 1e3
-    let restart_ms = vo_ms
-    if vref_ms gt vo_ms
-      let restart_ms = vref_ms
-    end
+  if pair_ok
+    let vo_ms   = pair_vo_time * 1e3
+    let vref_ms = pair_vref_time * 1e3
+    let restart_ms = pair_time * 1e3
     echo "vo_restart_ms = $&vo_ms"
     echo "vref_restart_ms = $&vref_ms"
     echo "restart_ms = $&restart_ms"
-  else
-    echo "no restart: VO settled $&vo_ok, VREF settled $&vref_ok by the end of the record"
   end
 else
   echo "loop not conducting at the op: supply current $idd_op A"

@@ -42,21 +42,33 @@ set num_threads=1
 
 * test-off operating point
 op
-let idd_op  = -i(vsup)
-let vo_op   = v(xdut.vo)
-let vref_op = v(vref)
-echo "testpath: supply current $&idd_op A, VO $&vo_op V, VREF $&vref_op V with test mode off"
+* Kept as variables: the op plot is out of reach once the transient runs.
+let idd = -i(vsup)
+set idd_op  = "$&idd"
+set vo_op   = "$&v(xdut.vo)"
+set vref_op = "$&v(vref)"
+echo "testpath: supply current $idd_op A, VO $vo_op V, VREF $vref_op V with test mode off"
 
-if idd_op > 0.4e-9
+if $idd_op gt 0.4e-9
   tran 1u 3.75m
   meas tran pad_vo   find v(pad) at=1.9m
   meas tran pad_vref find v(pad) at=3.7m
-  let error_vo   = abs(pad_vo - vo_op) * 1000
-  let error_vref = abs(pad_vref - vref_op) * 1000
-  echo "error_vo_mv = $&error_vo"
-  echo "error_vref_mv = $&error_vref"
+
+  let pad_sample = pad_vo
+  let pad_node   = $vo_op
+  .include $ROOT/benches/lib/pad_error.spi
+  if pad_ok
+    echo "error_vo_mv = $&pad_error_mv"
+  end
+
+  let pad_sample = pad_vref
+  let pad_node   = $vref_op
+  .include $ROOT/benches/lib/pad_error.spi
+  if pad_ok
+    echo "error_vref_mv = $&pad_error_mv"
+  end
 else
-  echo "loop not conducting: supply current $&idd_op A"
+  echo "loop not conducting: supply current $idd_op A"
 end
 .endc
 .end

@@ -64,12 +64,14 @@ cpad   pad   0  30p
 set num_threads=1
 
 * test-off reference
+* Kept as variables: the op plot is out of reach once the transient runs.
 op
-let vo_op   = v(xtop.vo)
-let vref_op = v(vref)
-let idd_op  = -i(vsrc)
-echo "top: operating point VO $&vo_op V, VREF $&vref_op V, supply $&idd_op A"
-if idd_op < 0.4e-9
+let idd = -i(vsrc)
+set idd_op  = "$&idd"
+set vo_op   = "$&v(xtop.vo)"
+set vref_op = "$&v(vref)"
+echo "top: operating point VO $vo_op V, VREF $vref_op V, supply $idd_op A"
+if $idd_op lt 0.4e-9
   echo "top: loop not conducting at the operating point"
 end
 
@@ -79,13 +81,13 @@ meas tran vdd_set find v(src) at=5m
 let high = 0.5 * vdd_set
 
 * start-up within 5 ms of the ramp end, then held until the frames
-let vref_gap = abs(v(vref) - vref_op)
-let vo_gap   = abs(v(xtop.vo) - vo_op)
+let vref_gap = abs(v(vref) - $vref_op)
+let vo_gap   = abs(v(xtop.vo) - $vo_op)
 meas tran vref_dev max vref_gap from=5.11m to=7.1m
 meas tran vo_dev   max vo_gap   from=5.11m to=7.1m
-let vref_hold_error = vref_dev / vref_op * 100
-let vo_hold_error   = vo_dev / vo_op * 100
-if (vref_hold_error > 1) or (idd_op < 0.4e-9)
+let vref_hold_error = vref_dev / $vref_op * 100
+let vo_hold_error   = vo_dev / $vo_op * 100
+if (vref_hold_error > 1) or ($idd_op < 0.4e-9)
   let failures = failures + 1
   echo "top: VREF off its operating point by $&vref_hold_error %"
 end
@@ -137,8 +139,8 @@ meas tran pad_vref find v(pad) at=11.34m
 meas tran pad_gnd  find v(pad) at=11.95m
 meas tran sel_vo   find v(xtop.h_vo)   at=8.5m
 meas tran sel_vref find v(xtop.h_vref) at=10.5m
-let pad_vo_error   = abs(pad_vo - vo_op) * 1000
-let pad_vref_error = abs(pad_vref - vref_op) * 1000
+let pad_vo_error   = abs(pad_vo - $vo_op) * 1000
+let pad_vref_error = abs(pad_vref - $vref_op) * 1000
 echo "top: pad $&pad_vo V for VO, $&pad_vref V for VREF, $&pad_gnd V grounded"
 if (sel_vo < high) or (sel_vref < high)
   let failures = failures + 1
@@ -157,8 +159,8 @@ end
 * supply current with test mode off, before the ripple
 meas tran idd_avg avg i(vsrc) from=5m to=6m
 let idd = -idd_avg * 1e9
-let vref_v = vref_op
-let vo_v = vo_op
+let vref_v = $vref_op
+let vo_v   = $vo_op
 
 echo "vref_v = $&vref_v"
 echo "vo_v = $&vo_v"

@@ -7,6 +7,10 @@
 let settle_ok   = 0
 let settle_time = 0
 
+* A failed let keeps the old vector, so the last call's work is removed first.
+unlet settle_limit settle_error settle_last settle_out settle_index settle_k
+unlet settle_e0 settle_e1 settle_t0 settle_t1 settle_at settle_miss
+
 if length(settle_wave) gt 1
   let settle_limit = settle_band * abs(settle_final)
   let settle_error = abs(settle_wave - settle_final)
@@ -54,3 +58,6 @@ if length(settle_wave) gt 1
 else
   echo "settle: no record to measure"
 end
+
+* inputs used up
+unlet settle_wave settle_final settle_from settle_band

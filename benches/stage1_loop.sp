@@ -1,0 +1,55 @@
+Fagra first-stage output loop
+* =============================================================================
+* stage1_loop.sp  Return ratio of the first-stage output loop
+* =============================================================================
+.include $ROOT/cells/fagra_core.spice
+
+* -----------------------------------------------------------------------------
+* Circuit
+* -----------------------------------------------------------------------------
+vdd    vdd       0  {vdd}
+vss2   vss2      0  0
+xdut   vdd 0 vss2 vo vref vbp loop_out loop_in  fagra_core
+cload  vref      0  2p
+
+* Middlebrook probe in the loop wire
+vprobe loop_out  loop_in  dc 0 ac 1
+iprobe 0         loop_in  dc 0 ac 0
+
+.nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop_out)={vdd-0.5} v(loop_in)={vdd-0.5}
+
+.control
+set num_threads=1
+
+* -----------------------------------------------------------------------------
+* Conduction at the op
+* -----------------------------------------------------------------------------
+op
+let idd = -i(vdd)
+print idd
+set idd_op = "$&idd"
+
+* -----------------------------------------------------------------------------
+* Return ratio
+* -----------------------------------------------------------------------------
+ac dec 20 0.01 100meg
+let rr_tv = -v(loop_out) / v(loop_in)
+set rr_tvplot = $curplot
+
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 0.01 100meg
+let rr_ti = -i(vprobe) / (i(vprobe) + 1)
+.include $ROOT/benches/lib/return_ratio.spi
+
+if $idd_op gt 0.4e-9
+  if rr_ok
+    echo "loop_gain_db = $&rr_dc_db"
+    echo "unity_gain_hz = $&rr_ugf"
+    echo "phase_margin_deg = $&rr_pm"
+  end
+else
+  echo "loop not conducting at the op: supply current $idd_op A"
+end
+.endc
+.end
