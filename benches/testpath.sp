@@ -13,6 +13,11 @@ Fagra test-path error at the pad
 
 vsup   sup   0  {vdd}
 rsup   sup   vdd  20
+
+* Gear stalls at the follower's enable edge in some mismatch samples
+* (timestep too small at 2.03 ms); the trapezoidal rule runs them and gives
+* the same pad figures, to 0.1 uV, where both run.
+.option method=trap
 vvddl  vddl  0  {vddl}
 
 * VO is selected at 0.2 ms and its pad gate closed at 0.4 ms; VREF replaces

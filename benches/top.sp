@@ -22,7 +22,11 @@ rsrc   rip   vdd  20
 * Logic supply, reset and tester
 * -----------------------------------------------------------------------------
 vvddl  vddl    0  pwl(0 0  1.11m 0  1.21m {vddl})
-vrst   rst_src 0  pwl(0 0  1.3m 0  {1.3m+edge} {vddl})
+* The controller has no supply until VDDL rises, so its reset reads unknown
+* (mid-rail into a bridge with a band) until then and low after it. Icarus
+* needs that unknown-to-low edge: an async reset held low from time zero
+* would never fire in the model, though it holds a powered flop in silicon.
+vrst   rst_src 0  pwl(0 0.6  1.11m 0.6  1.15m 0  1.3m 0  {1.3m+edge} {vddl})
 vtck   tck_src 0  pulse(0 {vddl} 7.105m {edge} {edge} {5u-edge} 10u)
 .include $ROOT/benches/top_frames.inc
 
@@ -33,13 +37,15 @@ rtm    tm_src  tm     1k
 * -----------------------------------------------------------------------------
 * Controller
 * -----------------------------------------------------------------------------
-abridge_in  [tck rst_n tm]  [tck_d rst_n_d tm_d]  bridge_in
+abridge_in  [tck tm]  [tck_d tm_d]  bridge_in
+abridge_rst [rst_n]   [rst_n_d]      bridge_rst
 actrl       [tck_d rst_n_d tm_d]  [vo_d vref_d out_d gnd_d]  ctrl_logic
 abridge_out [vo_d vref_d out_d gnd_d]  [c_vo c_vref c_out c_gnd]  bridge_out
 
 * One threshold for both levels: a band in between turns a clock edge into
 * two rising edges on the Verilog side.
 .model bridge_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
+.model bridge_rst adc_bridge in_low=0.3 in_high=0.9 rise_delay=100p fall_delay=100p
 .model bridge_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n
 
 * ngspice folds this line to lower case, so the project path must be too.
@@ -58,42 +64,54 @@ xtop   vdd vddl 0 vref pad s_vo s_vref s_out s_gnd  fagra_top
 cref   vref  0  2p
 cpad   pad   0  30p
 
-.nodeset v(xtop.vo)=0.8 v(vref)=0.4 v(xtop.vbp)={vdd-0.5} v(xtop.loop)={vdd-0.5}
-
 .control
 set num_threads=1
 
-* test-off reference
-* Kept as variables: the op plot is out of reach once the transient runs.
-op
-let idd = -i(vsrc)
-set idd_op  = "$&idd"
-set vo_op   = "$&v(xtop.vo)"
-set vref_op = "$&v(vref)"
-echo "top: operating point VO $vo_op V, VREF $vref_op V, supply $idd_op A"
-if $idd_op lt 0.4e-9
-  echo "top: loop not conducting at the operating point"
-end
-
+* The co-simulated controller runs once per deck, so the whole bench is one
+* transient and its test-off reference is taken from the record itself.
 tran 200n 12m
 let failures = 0
 meas tran vdd_set find v(src) at=5m
 let high = 0.5 * vdd_set
 
-* start-up within 5 ms of the ramp end, then held until the frames
-let vref_gap = abs(v(vref) - $vref_op)
-let vo_gap   = abs(v(xtop.vo) - $vo_op)
-meas tran vref_dev max vref_gap from=5.11m to=7.1m
-meas tran vo_dev   max vo_gap   from=5.11m to=7.1m
-let vref_hold_error = vref_dev / $vref_op * 100
-let vo_hold_error   = vo_dev / $vo_op * 100
-if (vref_hold_error > 1) or ($idd_op < 0.4e-9)
+* -----------------------------------------------------------------------------
+* Test-off reference before the ripple
+* -----------------------------------------------------------------------------
+meas tran vref_ref avg v(vref)    from=5.5m to=6m
+meas tran vo_ref   avg v(xtop.vo) from=5.5m to=6m
+meas tran idd_sink avg i(vsrc)    from=5m   to=6m
+let idd_ref = -idd_sink
+echo "top: before the ripple VO $&vo_ref V, VREF $&vref_ref V, supply $&idd_ref A"
+
+* A started reference conducts and holds VO at least 0.3 V above VREF; the
+* low-current state that a failed start leaves has VO close to VREF.
+if (idd_ref < 0.4e-9) or (vo_ref - vref_ref < 0.3)
   let failures = failures + 1
-  echo "top: VREF off its operating point by $&vref_hold_error %"
+  echo "top: reference not started"
+end
+
+* -----------------------------------------------------------------------------
+* Start-up, then hold under ripple
+* -----------------------------------------------------------------------------
+let vref_gap = abs(v(vref) - vref_ref)
+let vo_gap   = abs(v(xtop.vo) - vo_ref)
+meas tran vref_start max vref_gap from=5.11m to=6m
+meas tran vref_dev   max vref_gap from=6m    to=7.1m
+meas tran vo_dev     max vo_gap   from=5.11m to=7.1m
+let vref_start_error = vref_start / vref_ref * 100
+let vref_hold_error  = vref_dev / vref_ref * 100
+let vo_hold_error    = vo_dev / vo_ref * 100
+if vref_start_error > 1
+  let failures = failures + 1
+  echo "top: VREF not within 1% by 5 ms after the ramp, $&vref_start_error %"
+end
+if vref_hold_error > 1
+  let failures = failures + 1
+  echo "top: VREF off its test-off value by $&vref_hold_error % under ripple"
 end
 if vo_hold_error > 1
   let failures = failures + 1
-  echo "top: VO off its operating point by $&vo_hold_error %"
+  echo "top: VO off its test-off value by $&vo_hold_error %"
 end
 
 * supply at the pin kept inside the range under ripple
@@ -139,8 +157,8 @@ meas tran pad_vref find v(pad) at=11.34m
 meas tran pad_gnd  find v(pad) at=11.95m
 meas tran sel_vo   find v(xtop.h_vo)   at=8.5m
 meas tran sel_vref find v(xtop.h_vref) at=10.5m
-let pad_vo_error   = abs(pad_vo - $vo_op) * 1000
-let pad_vref_error = abs(pad_vref - $vref_op) * 1000
+let pad_vo_error   = abs(pad_vo - vo_ref) * 1000
+let pad_vref_error = abs(pad_vref - vref_ref) * 1000
 echo "top: pad $&pad_vo V for VO, $&pad_vref V for VREF, $&pad_gnd V grounded"
 if (sel_vo < high) or (sel_vref < high)
   let failures = failures + 1
@@ -157,10 +175,9 @@ if abs(pad_gnd) > 0.005
 end
 
 * supply current with test mode off, before the ripple
-meas tran idd_avg avg i(vsrc) from=5m to=6m
-let idd = -idd_avg * 1e9
-let vref_v = $vref_op
-let vo_v   = $vo_op
+let idd = idd_ref * 1e9
+let vref_v = vref_ref
+let vo_v   = vo_ref
 
 echo "vref_v = $&vref_v"
 echo "vo_v = $&vo_v"

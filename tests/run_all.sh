@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# =============================================================================
+# run_all.sh  Controller and measurement tests
+# =============================================================================
+set -u
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+status=0
+
+bash "$root/tests/ctrl/run_tests.sh" || status=1
+bash "$root/tests/measure/run_tests.sh" || status=1
+
+if [ $status -ne 0 ]; then
+    echo "tests: FAIL"
+else
+    echo "tests: PASS"
+fi
+exit $status
