@@ -9,23 +9,31 @@ Fagra test-path error at the pad
 * -----------------------------------------------------------------------------
 * Supplies and enables
 * -----------------------------------------------------------------------------
+* The reference starts from a 100 us supply ramp and runs 4 ms with test
+* mode off; that record gives the nodes' test-off values. An operating
+* point is not used: in some mismatch samples at 2.5 V it fails to converge
+* and falls back to a non-conducting transient solution.
 .param edge = 5n
 
-vsup   sup   0  {vdd}
+* Backward Euler: gear of order 2 and the trapezoidal rule both stall at a
+* select edge (timestep too small at the level shifters' flip) in a third to
+* a half of the mismatch samples. The pad is sampled 1.5 ms after each edge,
+* where the order does not move the figures (0.2 uV where all three run).
+.option maxord=1
+.param t0   = 4m
+
+vsup   sup   0  pwl(0 0  100u {vdd})
 rsup   sup   vdd  20
 
-* Gear stalls at the follower's enable edge in some mismatch samples
-* (timestep too small at 2.03 ms); the trapezoidal rule runs them and gives
-* the same pad figures, to 0.1 uV, where both run.
-.option method=trap
 vvddl  vddl  0  {vddl}
 
-* VO is selected at 0.2 ms and its pad gate closed at 0.4 ms; VREF replaces
-* it break-before-make from 2.0 ms, with its pad gate closed at 2.2 ms.
-vsvo   gvo   0  pwl(0 0  0.2m 0  {0.2m+edge} {vddl}  2.01m {vddl}  {2.01m+edge} 0)
-vsvr   gvr   0  pwl(0 0  2.03m 0  {2.03m+edge} {vddl})
-vsout  gout  0  pwl(0 0  0.4m 0  {0.4m+edge} {vddl}  2.0m {vddl}  {2.0m+edge} 0
-+                    2.2m 0  {2.2m+edge} {vddl})
+* VO is selected at t0 + 0.2 ms and its pad gate closed at t0 + 0.4 ms; VREF
+* replaces it break-before-make from t0 + 2.0 ms, with its pad gate closed
+* at t0 + 2.2 ms.
+vsvo   gvo   0  pwl(0 0  {t0+0.2m} 0  {t0+0.2m+edge} {vddl}  {t0+2.01m} {vddl}  {t0+2.01m+edge} 0)
+vsvr   gvr   0  pwl(0 0  {t0+2.03m} 0  {t0+2.03m+edge} {vddl})
+vsout  gout  0  pwl(0 0  {t0+0.4m} 0  {t0+0.4m+edge} {vddl}  {t0+2.0m} {vddl}  {t0+2.0m+edge} 0
++                    {t0+2.2m} 0  {t0+2.2m+edge} {vddl})
 vsgnd  ggnd  0  0
 
 xbvo   s_vo   gvo   vddl 0  sg13g2_buf_1
@@ -40,40 +48,39 @@ xdut   vdd vddl 0 vref pad s_vo s_vref s_out s_gnd  fagra_top
 cref   vref  0  2p
 cpad   pad   0  30p
 
-.nodeset v(xdut.vo)=0.8 v(vref)=0.4 v(xdut.vbp)={vdd-0.5} v(xdut.loop)={vdd-0.5}
-
 .control
 set num_threads=1
 
-* test-off operating point
-op
-* Kept as variables: the op plot is out of reach once the transient runs.
-let idd = -i(vsup)
-set idd_op  = "$&idd"
-set vo_op   = "$&v(xdut.vo)"
-set vref_op = "$&v(vref)"
-echo "testpath: supply current $idd_op A, VO $vo_op V, VREF $vref_op V with test mode off"
+tran 1u 7.75m
 
-if $idd_op gt 0.4e-9
-  tran 1u 3.75m
-  meas tran pad_vo   find v(pad) at=1.9m
-  meas tran pad_vref find v(pad) at=3.7m
+* test-off values, 0.1 ms before VO is selected
+meas tran vo_off   find v(xdut.vo) at=4.1m
+meas tran vref_off find v(vref)    at=4.1m
+meas tran idd_off  find i(vsup)    at=4.1m
+let idd_na = -idd_off * 1e9
+echo "testpath: supply current $&idd_na nA, VO $&vo_off V, VREF $&vref_off V with test mode off"
 
+meas tran pad_vo   find v(pad) at=5.9m
+meas tran pad_vref find v(pad) at=7.7m
+
+* A reference that has not started gives a pad equal to a dead node; the
+* loop must conduct and hold VO 0.3 V above VREF before an error is printed.
+if (idd_na gt 0.4) and (vo_off - vref_off ge 0.3)
   let pad_sample = pad_vo
-  let pad_node   = $vo_op
+  let pad_node   = vo_off
   .include $ROOT/benches/lib/pad_error.spi
   if pad_ok
     echo "error_vo_mv = $&pad_error_mv"
   end
 
   let pad_sample = pad_vref
-  let pad_node   = $vref_op
+  let pad_node   = vref_off
   .include $ROOT/benches/lib/pad_error.spi
   if pad_ok
     echo "error_vref_mv = $&pad_error_mv"
   end
 else
-  echo "loop not conducting: supply current $idd_op A"
+  echo "reference not started with test mode off: no figure"
 end
 .endc
 .end

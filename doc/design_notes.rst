@@ -1,0 +1,130 @@
+===============================================================================
+Design notes: failures met and their fixes
+===============================================================================
+
+Each note below records a design failure met while the first cut was built,
+with its cause and the fix that stands in the cells or benches now. All
+figures are from the schematic, from ngspice runs through ``signoff sim`` or
+from plain ngspice runs of the same decks; none is from an extracted layout.
+
+1 Sense-device bias lost at the slow corner
+===========================================
+
+The first flipped voltage follower biased its hv NMOS sense device from a
+fixed fraction of the stage-1 mirror. At slow, 0 C and 1.6 V the sense
+current had no path but into VO, where stage 2 sinks about 1.5 nA, so VO rose
+until the pass device turned off and the loop lost its gain. The body effect
+of the sense device (its source is VO) made it worse.
+
+Fix: the loop current is set by a bias replica on VO, a half-size copy of
+stage 2 (XRL over XRH in fagra_stage1). It sinks twice the sense current at
+every corner, because both come from the same mirror, and its current tracks
+the stage-2 current over process and temperature. The stage1_loop bench now
+gives a unity-gain crossing at every corner, with 73 degrees of phase margin
+at typical, 1.6 and 3.3 V.
+
+2 Miller compensation of the output loop
+========================================
+
+Compensation by a capacitor from the pass gate to VO gave 19 degrees of phase
+margin at typical, because the right-half-plane zero sat below the crossing
+at the loop's nanoamp currents.
+
+Fix: the capacitor goes from VDD to the pass gate (XCC, cap_cmim 30 um by
+30 um, 1.35 pF). It makes the dominant pole on the high-impedance loop node,
+and it also holds the pass device off while VDD rises.
+
+3 Output overshoot on a 1 us supply ramp
+========================================
+
+With the dominant capacitor from the pass gate to VSS, a 1 us ramp to 3.3 V
+left the pass gate low while VDD rose, so the pass device conducted fully and
+VO reached 2.5 V. VO supplies lv devices and must stay below 1.3 V.
+
+Fix: the capacitor was moved to VDD (note 2), so the pass gate follows the
+supply, and the kick current was limited.
+
+4 Stuck low state at slow, 0 C
+==============================
+
+A weak kick with a fast release mirror left the circuit at ss, 0 C in a
+state with VO near 0.2 to 0.3 V and VREF a little below it. The release
+mirror shut the kick before the loop had enough current to hold itself up.
+
+Fix: the release mirror was made 1 to 3 (XND 3 um against XPM 2 um, XNO
+1 um), so the kick node is discharged only once the loop current is well
+established.
+
+5 Kick taken from the replica node
+==================================
+
+An attempt drove the kick into the replica node through the VO-side device.
+It started the loop, but the replica then set a VO that followed the kick
+device's leakage, and VO settled at the wrong value.
+
+Fix: reverted. The kick drives the replica's diode node (kick) directly.
+
+6 Start-up overshoot of VO on fast ramps
+========================================
+
+The headroom bench reads VO over the DC sweep and over 1 us and 100 us
+ramps to 3.3 V and the dip recoveries. With an unlimited kick, VO reached
+1.39 V at typical, 0 C and 1.49 V at slow on a 1 us ramp, because the kick
+current drove the gate stack, and VO with it, well above its operating
+point before the release mirror acted. Three attempts failed before the fix.
+
+============================================  ================================
+Attempt                                       Result
+============================================  ================================
+Short VO to VSS while the kick node is high   The kick latched on, VO stuck at
+                                              0.12 V and the supply at 72 nA
+Diode clamp on VO gated by the kick node      VO 2.3 to 3.3 V on fast ramps
+Weaker kick (8 or 16 series switches,         VO 1.27 V at best, or the stuck
+smaller capacitor)                            low state of note 4 at ss, 0 C
+============================================  ================================
+
+Fix: the kick current passes through a zero-Vgs sg13_lv device (XKL in
+fagra_kick), a copy of the bias replica at twice its width. The kick can
+never exceed about twice the loop's own current at any corner or ramp rate.
+The headroom bench now gives a highest VO of 1.016 V at typical, 1.014 V at
+slow and 1.042 V at fast, and start-up stays within 2.3 ms at slow.
+
+7 Test-path operating point
+===========================
+
+The testpath bench first took the test-off values of VO and VREF from an
+operating point. In 6 of 60 mismatch samples at 2.5 V the operating point
+did not converge, ngspice fell back to a transient operating point, and that
+found the loop's zero-current state (VO 0.09 V). The same samples start
+normally from a supply ramp.
+
+Fix: the bench starts the reference from a 100 us supply ramp and takes the
+test-off values from the transient, 4.1 ms in, with the loop current and
+VO − VREF checked before any error is printed. The transient runs by
+backward Euler (gear of order 1), because gear of order 2 and the
+trapezoidal rule both stalled at a select edge (timestep too small as the
+level shifters flip) in a third to a half of the mismatch samples. Where all
+three ran, the pad figures agree to 0.2 uV.
+
+8 Controller image reused after an operating point
+==================================================
+
+The top bench ran an operating point and then a transient. The d_cosim
+instance of the controller refused the second analysis ("VVP simulation has
+already run"), so the transient had no controller.
+
+Fix: the top bench is a single transient, and its reference values come from
+the 5.5 to 6 ms part of the record, before the ripple.
+
+9 Controller reset with TCK stopped
+===================================
+
+In the first top-bench run the controller never reset. RST_N was low from
+the start, so Icarus saw no falling edge and the asynchronous reset did not
+fire, and with TCK held low the registers stayed unknown. Two functional
+checks failed.
+
+Fix: RST_N reaches the controller through a bridge that maps the unpowered
+logic supply to an unknown level, so RST_N goes from unknown to low as VDDL
+rises, which is the falling edge that the asynchronous reset needs. This is
+also what the chip sees when VDDL comes up after VDD.

@@ -1,0 +1,116 @@
+===============================================================================
+Fagra design review
+===============================================================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before any design work, by reading and hand
+calculation only. The table below gives each finding with its failing case,
+its severity, the fix taken into the plan and the test or run that covers it
+now. "Signoff run" means the whole ``signoff run signoff/fagra.toml`` that
+``make test`` starts. Where a run named in the plan is not made, the entry
+says so.
+
+====  ========  ==========================================  ==========================================  ==========================================
+Item  Severity  Failing case                                Fix                                         Covered by
+====  ========  ==========================================  ==========================================  ==========================================
+R1    serious   An hv NMOS source follower on VO needs a    Regulated output: hv PMOS pass device in    headroom bench at slow, 0 C and fast,
+                gate near 1.6 V at slow, 0 C, 1.6 V. Body   a flipped-voltage-follower loop around an   70 C (and typ), in the signoff run,
+                effect leaves VO − VREF at 0.23 to 0.28 V,  hv NMOS sense device. VO − VREF and         printing vo_above_vref_v and
+                under the 0.3 V floor.                      VDD − VG held with margin. New locked row   vg_headroom_v. stage1_loop bench at every
+                                                            stage1_stability.                           corner, 1.6 and 3.3 V, in the signoff run.
+R2    serious   No port carried the stage-2 current, and    Stage 2's diode returns to its own port     headroom bench's stage2_current_na, read
+                device probes void a signoff run, so        vss2, which benches take to VSS through a   from the vss2 source, in the signoff run
+                stage2_current could never print.           0 V source. Conduction guards read the      (row stage2_current at slow, 0 C).
+                                                            main supply current.
+R3    serious   A late VDDL or a reset sampled on TCK       Every flip-flop reset asynchronously by     tests/ctrl/tb_ctrl_reset.sv (random
+                could close the VO and VREF gates           RST_N, enables decoded so that no state     register states, TCK low, RST_N opens
+                together and lift VREF by 0.15 to 0.2 V.    asserts s_vo with s_vref or s_out with      every gate), tb_ctrl_exclusion.sv (every
+                                                            s_gnd.                                      register state). top bench with VDDL
+                                                                                                        rising 1.1 ms after VDD, in the signoff
+                                                                                                        run.
+R4    moderate  DC, AC and noise benches could settle in    Each such deck sets a .nodeset from {vdd},  line, tc, headroom, psrr, noise,
+                the loop's zero-current state, and one      prints the supply current and prints no     stage1_loop, follower and mismatch
+                void mismatch sample fails vref_spread.     figure where the loop does not conduct.     benches in the signoff run, at every
+                                                                                                        corner and over the 30 samples.
+R5    moderate  The follower's feedback wire was inside     Separate inp and inn ports, loop closed     follower bench at every corner, 2.5 and
+                its cell, so its phase margin could not     in fagra_top, follower bench wired as the   3.3 V, in the signoff run. The pad's
+                be measured.                                top cell with the probe between out and     overshoot in the testpath bench is not
+                                                            inn.                                        printed.
+R6    moderate  A 15 nA tail slews 30 pF at 0.5 V/ms, so    Tail of at least 60 nA at slow, 0 C         testpath bench at every corner, 2.5 and
+                a 3 ms testpath run reads the pad while     (65 nA in the schematic), 1.5 ms between    3.3 V, and over 30 mismatch samples, in
+                it is still slewing.                        each pad closure and its sample, mirror     the signoff run. The pad's settling time
+                                                            and input devices of at least 40 um².       to 1 mV is not printed.
+R7    moderate  The planned start-up ramps stopped at       The deck takes {ramp} and stops 6 ms        startup bench at 1 us, 100 us and 10 ms
+                1 ms while the locked row asks for 10 ms.   after it; the kick is sized for the 10 ms   at every corner, in the signoff run.
+                                                            ramp.
+R8    moderate  After VDD sits at 0.8 V for 1 s the kick    Re-arm whenever the loop current is         restart bench, dips of 1 ms and 1 s, at
+                node keeps its charge and cannot restart    absent (the release mirror discharges the   every corner, in the signoff run.
+                the loop.                                   kick node only while the loop conducts).
+                                                            New locked row restart.
+R9    moderate  The stage-2 current budget assumed 1.5 nA   Budget restated at 90 nA typical, output    idd bench at typical, 3.3 V, 27 C, and
+                at slow and ignored its 12 to 20 fold       sized for the fast, hot load.               headroom bench at fast, 70 C, in the
+                rise at typical.                                                                        signoff run. The stage-2 inversion
+                                                                                                        coefficient is not printed.
+R10   moderate  The top bench's ripple left the supply      Ripple kept inside 1.6 to 3.3 V at the      top bench at slow, printing pin_min, in
+                range at 1.6 V, and a 10 nH feed rang       pin, 20 ohm source with no inductance.      the signoff run.
+                after every edge.
+====  ========  ==========================================  ==========================================  ==========================================
+
+2 Second reading of the plan
+============================
+
+A second reading of the plan and the specification, also without
+simulation, raised four cases. Each was run on the first cut. The table below
+gives the outcome.
+
+====  ========================================  ====================================================  ==========================================
+Item  Case                                      Outcome                                               Covered by
+====  ========================================  ====================================================  ==========================================
+S1    At slow, 0 C the sense current flows      Held for the first cut (design notes, note 1).        stage1_loop bench at every corner, 1.6
+      into VO with only stage 2 to sink it,     Fixed: a bias replica of half of stage 2 on VO sinks  and 3.3 V. Own row stage1_loop_gain
+      so the output loop loses its gain.        twice the sense current at every corner.              (at least 40 dB) beside stage1_stability.
+S2    Start-up rows could pass a reference      Already handled. The settle, startup and restart      tests/cases/measure_settle.sp and
+      that has not started, because "final"     benches take their final values from a conducting     measure_settle_pair.sp, and the three
+      is the record's last value.               operating point at the same corner and supply, and    benches in the signoff run.
+                                                fail a record that does not reach and stay within
+                                                1% of it.
+S3    Start-up overshoot of VO on a 1 us ramp   Held: VO reached 1.39 V at typical, 0 C and 1.49 V    headroom bench at every corner, where
+      can overstress the lv devices, and the    at slow. Fixed by a zero-Vgs limit on the kick        vo_max_v is the highest VO over the DC
+      DC headroom sweep does not see it.        current (design notes, note 6).                       sweep, 1 us and 100 us ramps to 3.3 V
+                                                                                                      and a dip recovery.
+S4    A signed test-path error lets a large     Held for the plan's definition. Fixed: the error is   tests/cases/measure_pad_error.sp (errors
+      negative error pass the 12 mV limit.      the magnitude of the pad voltage less the node's      of both signs, missing input), testpath
+                                                test-off value.                                       bench in the signoff run.
+====  ========================================  ====================================================  ==========================================
+
+3 Departures from the plan
+==========================
+
+The first cut departs from the plan where the plan's device or method did
+not work. Each departure is listed below with its reason.
+
+- Stage 1 uses sg13_lv devices: the bias replica (XRL, a zero-Vgs copy of
+  stage 2) and the two diodes (XS2, XS4) that set VO − VREF in the gate
+  stack. Both track stage 2 over process and temperature, which hv devices
+  do not.
+- The kick limits its current with a zero-Vgs sg13_lv device (XKL), so that
+  VO stays below 1.3 V on fast ramps.
+- fagra_stage2 has a fourth port (vss) for the sg13_lv device's body, which
+  is the substrate.
+- fagra_top holds a two-input hv NOR that makes the follower's en_b from
+  the VO and VREF enables.
+- The testpath bench takes the test-off values from a transient after a
+  supply ramp instead of an operating point (design notes, note 7).
+- The conduction guards use 0.4 nA rather than a tenth of the typical
+  current, because the conducting core draws 4.2 nA at slow, 0 C, which is
+  itself under a tenth of its typical 45 nA.
+
+4 Known limitation
+==================
+
+A level shifter whose output is high holds it if VDDL then collapses, since
+its latch runs on VDD. The gate stays closed until VDDL returns and RST_N
+resets the controller, or until VDD is cycled. This can only happen in test
+mode, and the top bench does not exercise it.
