@@ -13,8 +13,13 @@ include tests/ctrl/ctrl.mk
 # -----------------------------------------------------------------------------
 all: sim
 
+# The top bench prints every figure on one line; the three below are VREF,
+# VO and the main supply current with test mode off.
 sim: build
-	signoff sim $(CONFIG) top --corner typ
+	set -o pipefail; signoff sim $(CONFIG) top --corner typ --out build/signoff/sim | tee build/sim.log
+	@grep -o 'vref_v=[^,]*, vo_v=[^,]*, idd_na=[^,]*' build/sim.log \
+	  | awk -F'[=,]' '{ printf "VREF %s V, VO %s V, supply current %s nA (typical, schematic)\n", $$2, $$4, $$6 }' \
+	  | grep . || { echo "sim: the top bench printed no VREF, VO or supply current" >&2; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Views

@@ -3,6 +3,7 @@ Fagra stage-1 headroom and output ceiling
 * headroom.sp  Stage-1 output range, headroom and stage-2 current
 * =============================================================================
 .include $ROOT/cells/fagra_core.spice
+.include $ROOT/cells/fagra_follower.spice
 
 .csparam vdd_nominal = {vdd}
 
@@ -15,6 +16,9 @@ rsup  vsup  vdd  20
 vss2  vss2  0    0
 xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
 cload vref  0    2p
+
+* follower tail gate: the next stage on vbp, test mode off
+xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 

@@ -13,6 +13,11 @@ vsup  vsup  0    pwl(0 0 100u {vdd})
 rsup  vsup  vdd  20
 vvddl vddl  0    pwl(0 0 1.1m 0 1.2m {vddl})
 
+* Backward Euler and a charge tolerance of 0.01 fC, as in the testpath deck:
+* with the defaults ngspice stalled during the supply ramp at typical
+* (timestep too small at node vdd). The current is averaged over 1 ms.
+.option maxord=1 chgtol=1e-16
+
 * -----------------------------------------------------------------------------
 * Test mode off
 * -----------------------------------------------------------------------------

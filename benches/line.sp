@@ -3,6 +3,7 @@ Fagra line sensitivity
 * line.sp  VREF line sensitivity of the core
 * =============================================================================
 .include $ROOT/cells/fagra_core.spice
+.include $ROOT/cells/fagra_follower.spice
 
 * -----------------------------------------------------------------------------
 * Circuit
@@ -11,6 +12,9 @@ vdd   vdd   0  {vdd}
 vss2  vss2  0  0
 xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
 cload vref  0  2p
+
+* follower tail gate: the next stage on vbp, test mode off
+xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
 * The loop has a zero-current solution, so start the solver near the
 * conducting state and check the supply current at every point.

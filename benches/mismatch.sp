@@ -3,6 +3,7 @@ Fagra VREF mismatch sample
 * mismatch.sp  VREF of one mismatch sample at the op
 * =============================================================================
 .include $ROOT/cells/fagra_core.spice
+.include $ROOT/cells/fagra_follower.spice
 
 * -----------------------------------------------------------------------------
 * Circuit
@@ -11,6 +12,9 @@ vdd   vdd   0  {vdd}
 vss2  vss2  0  0
 xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
 cload vref  0  2p
+
+* follower tail gate: the next stage on vbp, test mode off
+xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 

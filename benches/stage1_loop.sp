@@ -3,6 +3,7 @@ Fagra first-stage output loop
 * stage1_loop.sp  Return ratio of the first-stage output loop
 * =============================================================================
 .include $ROOT/cells/fagra_core.spice
+.include $ROOT/cells/fagra_follower.spice
 
 * -----------------------------------------------------------------------------
 * Circuit
@@ -11,6 +12,9 @@ vdd    vdd       0  {vdd}
 vss2   vss2      0  0
 xdut   vdd 0 vss2 vo vref vbp loop_out loop_in  fagra_core
 cload  vref      0  2p
+
+* follower tail gate: the next stage on vbp, test mode off
+xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
 * Middlebrook probe in the loop wire
 vprobe loop_out  loop_in  dc 0 ac 1

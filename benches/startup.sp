@@ -3,6 +3,7 @@ Fagra start-up after a supply ramp
 * startup.sp  VO and VREF start-up time after a supply ramp
 * =============================================================================
 .include $ROOT/cells/fagra_core.spice
+.include $ROOT/cells/fagra_follower.spice
 
 .param ramp = 100u
 .csparam ramp = {ramp}
@@ -16,6 +17,9 @@ rsup  vsup  vdd  20
 vss2  vss2  0    0
 xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
 cload vref  0    2p
+
+* follower tail gate: the next stage on vbp, test mode off
+xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 

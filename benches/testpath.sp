@@ -15,11 +15,12 @@ Fagra test-path error at the pad
 * and falls back to a non-conducting transient solution.
 .param edge = 5n
 
-* Backward Euler: gear of order 2 and the trapezoidal rule both stall at a
-* select edge (timestep too small at the level shifters' flip) in a third to
-* a half of the mismatch samples. The pad is sampled 1.5 ms after each edge,
-* where the order does not move the figures (0.2 uV where all three run).
-.option maxord=1
+* Backward Euler and a charge tolerance of 0.01 fC: with gear of order 2,
+* the trapezoidal rule or the default 10 fC, ngspice stalls at a select edge
+* (timestep too small at node vdd) in some mismatch samples and at fast. The
+* pad is sampled 1.5 ms after each edge, where these settings move the
+* figures by under 0.2 uV in the samples that run either way.
+.option maxord=1 chgtol=1e-16
 .param t0   = 4m
 
 vsup   sup   0  pwl(0 0  100u {vdd})

@@ -6,7 +6,7 @@
 * -----------------------------------------------------------------------------
 * Tail
 * -----------------------------------------------------------------------------
-XTL  tail    vbp     vdd     vdd     sg13_hv_pmos w=192u  l=10u  ng=24  $ 96 units: 65 nA at ss, 0 C, 2.5 V
+XTL  tail    vbp     vdd     vdd     sg13_hv_pmos w=12u   l=1u   ng=2   $ 70 nA at ss, 0 C, 2.5 V; short, so little gate load on vbp
 XEN  source  en_b    tail    tail    sg13_hv_pmos w=4u    l=0.45u        $ series switch; well on tail, no body effect
 
 * -----------------------------------------------------------------------------

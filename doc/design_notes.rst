@@ -128,3 +128,19 @@ Fix: RST_N reaches the controller through a bridge that maps the unpowered
 logic supply to an unknown level, so RST_N goes from unknown to low as VDDL
 rises, which is the falling edge that the asynchronous reset needs. This is
 also what the chip sees when VDDL comes up after VDD.
+
+10 Follower tail gate on VBP
+============================
+
+The whole-circuit bench at slow showed VO 7% off its final value 5 ms after
+the supply ramp, while the start-up bench, which held the core alone, gave
+2.2 ms. The follower's tail device (192 um by 10 um, 1920 um² of gate) hangs
+on VBP whether or not test mode is on, and its gate capacitance, about 30
+times that of the core's own VBP devices, slowed the loop out of its
+low-current state. The core with that load started in 5.3 ms at slow.
+
+Fix: the tail device is 12 um by 1 um. In plain ngspice runs of the
+schematic outside CI it gives 70 nA at slow, 0 C, 2.5 V, and the core with
+that load starts in 2.19 ms at slow. Every core bench now also holds the
+disabled follower on VBP as the next stage, so the start-up, settle and
+restart rows see its load.

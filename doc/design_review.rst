@@ -39,7 +39,7 @@ R5    moderate  The follower's feedback wire was inside     Separate inp and inn
                 be measured.                                top cell with the probe between out and     overshoot in the testpath bench is not
                                                             inn.                                        printed.
 R6    moderate  A 15 nA tail slews 30 pF at 0.5 V/ms, so    Tail of at least 60 nA at slow, 0 C         testpath bench at every corner, 2.5 and
-                a 3 ms testpath run reads the pad while     (65 nA in the schematic), 1.5 ms between    3.3 V, and over 30 mismatch samples, in
+                a 3 ms testpath run reads the pad while     (70 nA in the schematic), 1.5 ms between    3.3 V, and over 30 mismatch samples, in
                 it is still slewing.                        each pad closure and its sample, mirror     the signoff run. The pad's settling time
                                                             and input devices of at least 40 um².       to 1 mV is not printed.
 R7    moderate  The planned start-up ramps stopped at       The deck takes {ramp} and stops 6 ms        startup bench at 1 us, 100 us and 10 ms
@@ -53,9 +53,11 @@ R9    moderate  The stage-2 current budget assumed 1.5 nA   Budget restated at 9
                 at slow and ignored its 12 to 20 fold       sized for the fast, hot load.               headroom bench at fast, 70 C, in the
                 rise at typical.                                                                        signoff run. The stage-2 inversion
                                                                                                         coefficient is not printed.
-R10   moderate  The top bench's ripple left the supply      Ripple kept inside 1.6 to 3.3 V at the      top bench at slow, printing pin_min, in
-                range at 1.6 V, and a 10 nH feed rang       pin, 20 ohm source with no inductance.      the signoff run.
-                after every edge.
+R10   moderate  The top bench's ripple left the supply      Ripple kept inside 1.6 to 3.3 V, 20 ohm     top bench at every corner, in the signoff
+                range at 1.6 V, and a 10 nH feed rang       source with no inductance.                  run. It fails a source with ripple outside
+                after every edge.                                                                       the range and prints pin_min, which dips
+                                                                                                        2 mV for a few ns as a level shifter
+                                                                                                        flips.
 ====  ========  ==========================================  ==========================================  ==========================================
 
 2 Second reading of the plan
