@@ -3,10 +3,11 @@
 # =============================================================================
 SHELL  := /bin/bash
 CONFIG := signoff/fagra.toml
+.DEFAULT_GOAL := all
 
 include tests/ctrl/ctrl.mk
 
-.PHONY: all sim build test test-own signoff clean
+.PHONY: all sim build test test-own signoff results clean
 
 # -----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -34,6 +35,12 @@ test-own: build
 
 signoff: build
 	signoff run $(CONFIG)
+	@echo "Open items, signoff/pending:"
+	@cat signoff/pending
+
+# README and datasheet tables from the last whole run
+results:
+	python3 doc/results_table.py "$(RUN)"
 
 test: test-own signoff
 

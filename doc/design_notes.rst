@@ -101,10 +101,15 @@ normally from a supply ramp.
 Fix: the bench starts the reference from a 100 us supply ramp and takes the
 test-off values from the transient, 4.1 ms in, with the loop current and
 VO − VREF checked before any error is printed. The transient runs by
-backward Euler (gear of order 1), because gear of order 2 and the
-trapezoidal rule both stalled at a select edge (timestep too small as the
-level shifters flip) in a third to a half of the mismatch samples. Where all
-three ran, the pad figures agree to 0.2 uV.
+backward Euler (gear of order 1) with a charge tolerance of 0.01 fC, because
+gear of order 2 and the trapezoidal rule both stalled at a select edge
+(timestep too small as the level shifters flip) in a third to a half of the
+mismatch samples. Where all three ran, the pad figures agree to 0.2 uV.
+
+The charge tolerance of 0.01 fC was added when backward Euler alone still
+stalled at the VREF select edge at fast, 3.3 V. The idd deck, which also
+holds the whole top cell, later stalled during its supply ramp at typical
+and takes the same two options.
 
 8 Controller image reused after an operating point
 ==================================================

@@ -5,7 +5,8 @@
 """Write the results tables of README.md and doc/datasheet.rst.
 
 Reads the table that `signoff run signoff/fagra.toml` leaves in
-build/signoff/fagra/spec/table.md and the rows of the configuration, and
+build/signoff/fagra/spec/table.md (or the one given) and the rows of the
+configuration, and
 replaces the text between the results markers of both documents.
 """
 import re
@@ -49,10 +50,10 @@ def source(status):
     return "none"
 
 
-def build_rows():
+def build_rows(table):
     specs = rows_by_about()
     out = []
-    for row in read_table(TABLE):
+    for row in read_table(table):
         spec = specs.get(row["Row"])
         if spec is None:
             sys.exit(f"results_table: no configuration row is about '{row['Row']}'")
@@ -60,11 +61,12 @@ def build_rows():
         unit = row["Unit"]
         out.append({
             "name": spec["name"],
-            "limit": f"{row['Limit']} {unit}".strip(),
+            "limit": row["Limit"] if row["Limit"] == "no limit" else f"{row['Limit']} {unit}".strip(),
             "worst": f"{worst} {unit}".strip() if worst != "none" else "none",
             "where": row["Where"] or "none",
             "status": row["Status"],
-            "source": f"{source(row['Status'])}, this run",
+            "source": (f"{source(row['Status'])}, this run" if source(row["Status"]) != "none"
+                       else "none: in signoff/pending"),
         })
     if not out:
         sys.exit("results_table: the results table has no rows")
@@ -88,8 +90,8 @@ def rst(rows, stamp):
     titles = ("Row", "Limit", "Worst", "Where", "Status")
     widths = [max(len(titles[i]), *(len(row[key]) for row in rows)) for i, key in enumerate(columns)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [f"The table below gives every row of the whole signoff run of {stamp} (this run).",
-             "from the schematic.", "", rule,
+    lines = [f"The table below gives every row of the whole signoff run of {stamp}.",
+             "Every figure comes from the schematic.", "", rule,
              "  ".join(title.ljust(width) for title, width in zip(titles, widths)).rstrip(), rule]
     for row in rows:
         lines.append("  ".join(row[key].ljust(width) for key, width in zip(columns, widths)).rstrip())
@@ -111,12 +113,13 @@ def replace(path, begin, end, text):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: results_table.py 'run name, e.g. 2026-12-24 at commit abc1234'")
-    if not TABLE.is_file():
-        sys.exit(f"results_table: no {TABLE}; run signoff run signoff/fagra.toml first")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: results_table.py 'run name' [table.md of that run]")
+    table = Path(sys.argv[2]) if len(sys.argv) == 3 else TABLE
+    if not table.is_file():
+        sys.exit(f"results_table: no {table}; run signoff run signoff/fagra.toml first")
     stamp = sys.argv[1]
-    rows = build_rows()
+    rows = build_rows(table)
     replace(ROOT / "README.md", BEGIN_MD, END_MD, markdown(rows, stamp))
     replace(ROOT / "doc/datasheet.rst", BEGIN_RST, END_RST, rst(rows, stamp))
 
