@@ -41,6 +41,16 @@ let stage2_current_na = vecmin(i(vss2)) * 1e9
 let vg_headroom_v     = vecmin(v(vdd) - v(xdut.x1.vg))
 set vo_max_dc = "$&vo_max_dc"
 
+* VO of the conducting sweep at 3.3 V and at the corner's supply, which each
+* record must reach, so a record stuck in a low state gives no ceiling
+let last          = length(v(vo)) - 1
+let vo_dc_top     = v(vo)[last]
+let gap           = abs(v(vdd) - vdd_nominal)
+let nearest       = vecmax((gap le vecmin(gap)) * vector(length(gap)))
+let vo_dc_nominal = v(vo)[nearest]
+set vo_dc_top     = "$&vo_dc_top"
+set vo_dc_nominal = "$&vo_dc_nominal"
+
 if $idd_low gt 0.4e-9
   echo "vo_above_vref_v = $&vo_above_vref_v"
   echo "stage2_current_na = $&stage2_current_na"
@@ -60,6 +70,12 @@ let peak = vecmax(v(vo))
 let idd_end = -i(vsup)[length(time) - 1]
 set vo_max_ramp_1u = "$&peak"
 set idd_ramp_1u    = "$&idd_end"
+let settle_wave  = v(vo)
+let settle_final = $vo_dc_top
+let settle_from  = 1u
+let settle_band  = 0.01
+.include $ROOT/benches/lib/settle.spi
+set reached_ramp_1u = "$&settle_ok"
 
 alter @vsup[pwl] = [ 0 0 100u 3.3 ]
 tran 1u 6m 0 10u
@@ -67,6 +83,12 @@ let peak = vecmax(v(vo))
 let idd_end = -i(vsup)[length(time) - 1]
 set vo_max_ramp_100u = "$&peak"
 set idd_ramp_100u    = "$&idd_end"
+let settle_wave  = v(vo)
+let settle_final = $vo_dc_top
+let settle_from  = 100u
+let settle_band  = 0.01
+.include $ROOT/benches/lib/settle.spi
+set reached_ramp_100u = "$&settle_ok"
 
 let high = vdd_nominal
 set high = "$&high"
@@ -78,6 +100,12 @@ let idd_end = -i(vsup)[length(time) - 1]
 set vo_max_dip    = "$&peak"
 set idd_dip_start = "$&idd_start"
 set idd_dip       = "$&idd_end"
+let settle_wave  = v(vo)
+let settle_final = $vo_dc_nominal
+let settle_from  = 2.2m
+let settle_band  = 0.01
+.include $ROOT/benches/lib/settle.spi
+set reached_dip = "$&settle_ok"
 
 echo "vo_max_dc_v = $vo_max_dc"
 echo "vo_max_ramp_1u_v = $vo_max_ramp_1u"
@@ -87,6 +115,7 @@ echo "idd_end_ramp_1u = $idd_ramp_1u"
 echo "idd_end_ramp_100u = $idd_ramp_100u"
 echo "idd_start_dip = $idd_dip_start"
 echo "idd_end_dip = $idd_dip"
+echo "headroom: records within 1% of the sweep's VO at their end: ramp 1u $reached_ramp_1u, ramp 100u $reached_ramp_100u, dip $reached_dip"
 
 * -----------------------------------------------------------------------------
 * Highest VO over the sweep and the records
@@ -104,10 +133,11 @@ end
 
 let conducting = ($idd_low gt 0.4e-9) and ($idd_ramp_1u gt 0.4e-9) and ($idd_ramp_100u gt 0.4e-9)
 let conducting = conducting and ($idd_dip_start gt 0.4e-9) and ($idd_dip gt 0.4e-9)
-if conducting
+let reached    = ($reached_ramp_1u gt 0) and ($reached_ramp_100u gt 0) and ($reached_dip gt 0)
+if conducting and reached
   echo "vo_max_v = $&vo_max_v"
 else
-  echo "loop not conducting in the sweep or at a record's start or end: no VO ceiling"
+  echo "loop not conducting, or a record not back on the sweep's VO: no VO ceiling"
 end
 .endc
 .end

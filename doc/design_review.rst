@@ -81,7 +81,9 @@ S2    Start-up rows could pass a reference      Already handled. The settle, sta
 S3    Start-up overshoot of VO on a 1 us ramp   Held: VO reached 1.39 V at typical, 0 C and 1.49 V    headroom bench at every corner, where
       can overstress the lv devices, and the    at slow. Fixed by a zero-Vgs limit on the kick        vo_max_v is the highest VO over the DC
       DC headroom sweep does not see it.        current (design notes, note 6).                       sweep, 1 us and 100 us ramps to 3.3 V
-                                                                                                      and a dip recovery.
+                                                                                                      and a dip recovery. A record that does
+                                                                                                      not end within 1% of the sweep's VO
+                                                                                                      gives no figure.
 S4    A signed test-path error lets a large     Held for the plan's definition. Fixed: the error is   tests/cases/measure_pad_error.sp (errors
       negative error pass the 12 mV limit.      the magnitude of the pad voltage less the node's      of both signs, missing input), testpath
                                                 test-off value.                                       bench in the signoff run.

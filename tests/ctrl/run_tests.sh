@@ -26,7 +26,7 @@ for bench in "${benches[@]}"; do
     rm -f "$image" "$log"
     echo "== $name"
 
-    if ! iverilog -g2012 -o "$image" "$root/rtl/fagra_ctrl.sv" \
+    if ! iverilog -g2012 -I "$root/tests/ctrl" -o "$image" "$root/rtl/fagra_ctrl.sv" \
             "$root/tests/ctrl/$name.sv"; then
         echo "FAIL ctrl_$bench: compile error"
         failed=$((failed + 1))

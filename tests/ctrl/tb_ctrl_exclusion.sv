@@ -9,13 +9,7 @@ module tb_ctrl_exclusion;
     localparam int OTHER_DRAWS = 8;
     localparam int SEED        = 7300;
 
-    logic clk;
-    logic rst_n;
-    logic tm;
-    logic s_vo;
-    logic s_vref;
-    logic s_out;
-    logic s_gnd;
+    `include "ctrl_harness.svh"
 
     int states;
     int checks;
@@ -26,16 +20,6 @@ module tb_ctrl_exclusion;
     int closed_out;
     int closed_gnd;
     int seed;
-
-    fagra_ctrl dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .tm     (tm),
-        .s_vo   (s_vo),
-        .s_vref (s_vref),
-        .s_out  (s_out),
-        .s_gnd  (s_gnd)
-    );
 
     // -------------------------------------------------------------------------
     // Enumeration
@@ -55,12 +39,7 @@ module tb_ctrl_exclusion;
             states++;
             for (int draw = 0; draw < OTHER_DRAWS; draw++) begin
                 {dut.gate_vo, dut.gate_vref, dut.gate_out, dut.gate_gnd} = state[3:0];
-                dut.rx_busy    = $random(seed);
-                dut.rx_count   = $random(seed);
-                dut.rx_match   = $random(seed);
-                dut.rx_select  = $random(seed);
-                dut.seq_target = $random(seed);
-                dut.seq_step   = $random(seed);
+                deposit_other(seed);
                 #1;
 
                 checks++;

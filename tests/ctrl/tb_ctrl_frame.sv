@@ -10,13 +10,7 @@ module tb_ctrl_frame;
     localparam int          WINDOW      = 30;
     localparam int          FOLLOW_TCKS = 16;
 
-    logic clk;
-    logic rst_n;
-    logic tm;
-    logic s_vo;
-    logic s_vref;
-    logic s_out;
-    logic s_gnd;
+    `include "ctrl_harness.svh"
 
     int    cycle;
     int    frame_end;
@@ -25,16 +19,6 @@ module tb_ctrl_frame;
     int    input_closed_cycle;
     string event_name[$];
     int    event_cycle[$];
-
-    fagra_ctrl dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .tm     (tm),
-        .s_vo   (s_vo),
-        .s_vref (s_vref),
-        .s_out  (s_out),
-        .s_gnd  (s_gnd)
-    );
 
     initial clk = 1'b0;
     always #HALF_PERIOD clk = ~clk;

@@ -9,29 +9,13 @@ module tb_ctrl_reset;
     localparam int SEED_BASE = 7100;
     localparam int IDLE_TCKS = 40;
 
-    logic clk;
-    logic rst_n;
-    logic tm;
-    logic s_vo;
-    logic s_vref;
-    logic s_out;
-    logic s_gnd;
+    `include "ctrl_harness.svh"
 
     int unknown_outputs;
     int asserted_outputs;
     int unknown_registers;
     int closed_before_reset;
     int seed;
-
-    fagra_ctrl dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .tm     (tm),
-        .s_vo   (s_vo),
-        .s_vref (s_vref),
-        .s_out  (s_out),
-        .s_gnd  (s_gnd)
-    );
 
     // -------------------------------------------------------------------------
     // Register deposit
@@ -50,12 +34,7 @@ module tb_ctrl_reset;
     endtask
 
     task automatic deposit_random(inout int state);
-        dut.rx_busy    = $random(state);
-        dut.rx_count   = $random(state);
-        dut.rx_match   = $random(state);
-        dut.rx_select  = $random(state);
-        dut.seq_target = $random(state);
-        dut.seq_step   = $random(state);
+        deposit_other(state);
         dut.gate_vo    = $random(state);
         dut.gate_vref  = $random(state);
         dut.gate_out   = $random(state);
