@@ -8,7 +8,8 @@ Fagra first-stage output loop
 * -----------------------------------------------------------------------------
 * Circuit
 * -----------------------------------------------------------------------------
-vdd    vdd       0  {vdd}
+vdd    sup       0  {vdd}
+rsup   sup       vdd  20
 vss2   vss2      0  0
 xdut   vdd 0 vss2 vo vref vbp loop_out loop_in  fagra_core
 cload  vref      0  2p

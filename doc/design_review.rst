@@ -107,6 +107,9 @@ not work. Each departure is listed below with its reason.
   the VO and VREF enables.
 - The testpath bench takes the test-off values from a transient after a
   supply ramp instead of an operating point (design notes, note 7).
+- Every bench feeds VDD through 20 ohm, the DC, AC and noise benches
+  included, and every core bench holds the disabled follower on VBP as the
+  next stage (design notes, note 10).
 - The conduction guards use 0.4 nA rather than a tenth of the typical
   current, because the conducting core draws 4.2 nA at slow, 0 C, which is
   itself under a tenth of its typical 45 nA.
