@@ -12,7 +12,8 @@ Fagra level shifter
 * Supplies
 * -----------------------------------------------------------------------------
 * VDDL stays at 0 V for 1 ms after VDD starts, as an absent logic supply.
-vsup   vdd   0  pwl(0 0  10u 0  110u {vdd})
+vsup   sup   0  pwl(0 0  10u 0  110u {vdd})
+rsup   sup   vdd  20
 vvddl  vddl  0  pwl(0 0  1m 0   1.1m {vddl})
 
 * -----------------------------------------------------------------------------
