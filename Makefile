@@ -7,7 +7,7 @@ CONFIG := signoff/fagra.toml
 
 include tests/ctrl/ctrl.mk
 
-.PHONY: all sim build test test-own signoff results clean
+.PHONY: all sim build test test-own signoff results crossings rules clean
 
 # -----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -43,6 +43,18 @@ results:
 	python3 doc/results_table.py "$(RUN)"
 
 test: test-own signoff
+
+# -----------------------------------------------------------------------------
+# Outside CI
+# -----------------------------------------------------------------------------
+# Every block's shortest bench, every start-up ramp and dip, and the top
+# bench at the twelve crossings; rewrites doc/crossings_table.rst
+crossings: build
+	python3 crossings/run.py --jobs $(or $(JOBS),8)
+
+# Latch-up and wide-metal spacing on the drawn core
+rules:
+	$(PYTHON_EXE) layout/check_rules.py build/gds/fagra_core.gds --cell fagra_core
 
 clean:
 	rm -rf build

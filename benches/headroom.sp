@@ -20,6 +20,14 @@ cload vref  0    2p
 * follower tail gate: the next stage on vbp, test mode off
 xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
+* stage-2 inversion probe: a copy of the zero-Vgs device at its drain and
+* source voltages, same size as XLV in fagra_stage2, its gate swept apart
+edcopy  dcopy  0      vo     0  1
+escopy  scopy  0      vref   0  1
+vgcopy  gcopy  scopy  0
+vdcopy  dcopy  dprobe 0
+xlvcopy dprobe gcopy  scopy  0  sg13_lv_nmos w=150u l=10u ng=6
+
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 
 .control
@@ -57,6 +65,24 @@ if $idd_low gt 0.4e-9
   echo "vg_headroom_v = $&vg_headroom_v"
 else
   echo "loop not conducting in the sweep: lowest supply current $idd_low A"
+end
+
+* -----------------------------------------------------------------------------
+* Stage-2 inversion coefficient
+* -----------------------------------------------------------------------------
+* At the corner's supply. The gate sweep keeps the core at its operating
+* point, and the later records read only variables.
+if $idd_low gt 0.4e-9
+  let probe_current = i(vdcopy)[nearest]
+  set probe_current = "$&probe_current"
+  dc vgcopy -0.2 1.6 2m
+  let inv_gate    = v(gcopy) - v(scopy)
+  let inv_drain   = i(vdcopy)
+  let inv_current = $probe_current
+  .include $ROOT/benches/lib/inversion.spi
+  if inv_ok > 0
+    echo "stage2_inversion = $&inv_coefficient"
+  end
 end
 
 * -----------------------------------------------------------------------------

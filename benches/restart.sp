@@ -9,16 +9,18 @@ Fagra restart after a supply dip
 .param up   = 3m
 .param edge = 100u
 .param low  = 0.8
+.param back = {edge}
 .csparam dip  = {dip}
 .csparam up   = {up}
 .csparam edge = {edge}
+.csparam back = {back}
 
 * -----------------------------------------------------------------------------
 * Circuit
 * -----------------------------------------------------------------------------
 * The op uses the dc value, the transient the ramp from zero.
 vsup  vsup  0    dc {vdd} pwl(0 0  {edge} {vdd}  {up} {vdd}  {up+edge} {low}
-+                         {up+edge+dip} {low}  {up+2*edge+dip} {vdd})
++                         {up+edge+dip} {low}  {up+edge+dip+back} {vdd})
 rsup  vsup  vdd  20
 vss2  vss2  0    0
 xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
@@ -46,9 +48,9 @@ set vref_op = "$&v(vref)"
 * -----------------------------------------------------------------------------
 * Dip and return
 * -----------------------------------------------------------------------------
-* The 20 us step cap keeps a 1 s hold to about 50 000 points; the circuit is
-* quiet during the hold and the edges are breakpoints.
-let tstop = up + 2 * edge + dip + 6m
+* The 20 us step cap keeps a 1 s hold, or a 1 s return, to about 50 000
+* points; the circuit is quiet during both and the edges are breakpoints.
+let tstop = up + edge + dip + back + 6m
 set tstop = "$&tstop"
 tran 1u $tstop 0 20u
 
@@ -59,7 +61,7 @@ print idd_end
 * Settling of VO and VREF from the supply's return
 * -----------------------------------------------------------------------------
 if $idd_op gt 0.4e-9
-  let settle_from = up + 2 * edge + dip
+  let settle_from = up + edge + dip + back
   let settle_band = 0.01
 
   let pair_vo_wave    = v(vo)

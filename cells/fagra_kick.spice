@@ -24,6 +24,19 @@ XPM  sense vbp   vdd   vdd  sg13_hv_pmos w=2u    l=10u        $ unit copy of the
 XND  sense sense vss   vss  sg13_hv_nmos w=3u    l=10u        $ diode for the release mirror
 XNO  trig  sense vss   vss  sg13_hv_nmos w=1u    l=10u        $ discharges the kick node
 
+* A zero-Vgs sink takes the first eighth of the copied loop current, so the
+* pA loop current of the low state left by a slow supply ramp never reaches
+* XND and cannot release the kick. It tracks the replica over corners.
+XTH  sense vss   vss   vss  sg13_lv_nmos w=10u   l=10u        $ 0.9 nA at typ against a 7.5 nA unit
+
+* -----------------------------------------------------------------------------
+* Hold while the loop is dead
+* -----------------------------------------------------------------------------
+* Off-state leakage pulls the kick node up for as long as XNO is off, so the
+* kick is armed on a supply that rises slowly or sits still. Once the loop
+* conducts, XNO sinks two decades more than it.
+XPU  trig  vdd   vdd   vdd  sg13_hv_pmos w=20u   l=0.45u ng=2 $ 20 fA at ss, 0 C, 0.2 nA at ff, 70 C
+
 * -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ status=0
 
 bash "$root/tests/ctrl/run_tests.sh" || status=1
 bash "$root/tests/measure/run_tests.sh" || status=1
+bash "$root/tests/layout/run_tests.sh" || status=1
 
 if [ $status -ne 0 ]; then
     echo "tests: FAIL"

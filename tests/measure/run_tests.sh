@@ -96,6 +96,16 @@ pad_equal              error_mv 0              0.01
 pad_no_sample          ok       0              0
 pad_no_node            ok       0              0
 pad_two_values         ok       0              0
+
+# 2 / 2.5985 of the law's 3.11854e-3 and 2.70077
+inv_weak               ok       1              0
+inv_weak               ic       2.40027e-3     0.5%
+inv_moderate           ok       1              0
+inv_moderate           ic       2.07872        0.5%
+inv_falling_gate       ok       0              0
+inv_short              ok       0              0
+inv_no_current         ok       0              0
+inv_no_drain           ok       0              0
 EOF
 )
 
