@@ -50,9 +50,11 @@ set vref_op = "$&v(vref)"
 * -----------------------------------------------------------------------------
 * The 20 us step cap keeps a 1 s hold, or a 1 s return, to about 50 000
 * points; the circuit is quiet during both and the edges are breakpoints.
+* A 0.1 us first step: with 1 us, ss devices with bcs passives stopped on a
+* time step too small at 20 us into the first ramp.
 let tstop = up + edge + dip + back + 6m
 set tstop = "$&tstop"
-tran 1u $tstop 0 20u
+tran 0.1u $tstop 0 20u
 
 let idd_end = -i(vsup)[length(time) - 1]
 print idd_end

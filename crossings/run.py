@@ -41,7 +41,7 @@ TEST_VDD_MIN = 2.5
 
 # Figures with no row, printed beside the bound ones
 PRINTED = ["top.idd_na", "top.vref_test_excursion_mv", "top.follower_tail_na",
-           "testpath.pad_overshoot_mv", "testpath.pad_settle_us", "headroom.ic_stage2"]
+           "testpath.pad_overshoot_mv", "testpath.pad_settle_us", "headroom.stage2_inversion"]
 
 # -----------------------------------------------------------------------------
 # Limits
@@ -66,11 +66,11 @@ def load_limits(paths):
 
 
 def judge(value, low, high):
-    """pass, FAIL or printed for one figure."""
+    """pass, FAIL or printed for one figure; a bound figure must be there."""
+    if low is None and high is None:
+        return "printed" if value is not None else "not printed"
     if value is None or math.isnan(value):
         return "FAIL"
-    if low is None and high is None:
-        return "printed"
     if low is not None and value < low:
         return "FAIL"
     if high is not None and value > high:

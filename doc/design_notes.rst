@@ -149,3 +149,30 @@ schematic outside CI it gives 70 nA at slow, 0 C, 2.5 V, and the core with
 that load starts in 2.19 ms at slow. Every core bench now also holds the
 disabled follower on VBP as the next stage, so the start-up, settle and
 restart rows see its load.
+
+11 No start-up on a slow supply ramp
+====================================
+
+With the startup bench at a 1 s ramp the core stayed in its zero-current
+state at every corner, drawing 28 pA at typical and 9.6 pA at slow. The
+capacitor kick couples C dV/dt, 0.5 pA through 0.15 pF at 3.3 V/s, which
+cannot lift the kick node against the release mirror's leakage. Saving the
+inner nodes also showed a second, low-current state on a slow ramp (VO at
+0.1 V, VBP 0.33 V below VDD and the sense node at 0.2 V at typical) in which
+the release mirror's few picoamps already held the kick node at 0.3 to
+0.5 V, too low to turn the kick switch on.
+
+Fix: an hv PMOS with its gate on VDD (XPU) pulls the kick node up by its
+off-state leakage, about 20 fA at slow, 0 C, 2.5 pA at typical and 0.2 nA
+at fast, 70 C, so the kick is armed for as long as the loop is dead, on any
+ramp and from DC. A zero-Vgs sg13_lv sink on the sense node (XTH) takes the
+first eighth of the copied unit current, so the picoamps of the low state
+never reach the release diode. Once the loop conducts, XNO sinks two
+decades more than XPU and releases the kick. In ``signoff sim`` runs of the
+schematic, the core starts on a 1 s ramp at typical, slow and fast. The
+saved waveforms show the kick node following VDD until the loop takes over,
+at a supply of 0.96 V at slow, 0.9 V at typical and 0.8 V at fast, and
+start_ms is 0 on 100 ms and 1 s ramps, since the core has settled before
+the ramp ends. The added current is within the leakage quoted above and is
+included in the supply current that every bench measures (44.8 nA at
+typical, 4.2 nA at slow, 568 nA at fast in the startup bench).

@@ -10,6 +10,7 @@ status=0
 bash "$root/tests/ctrl/run_tests.sh" || status=1
 bash "$root/tests/measure/run_tests.sh" || status=1
 bash "$root/tests/layout/run_tests.sh" || status=1
+python3 "$root/tests/crossings/test_run.py" || status=1
 
 if [ $status -ne 0 ]; then
     echo "tests: FAIL"

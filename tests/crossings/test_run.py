@@ -1,0 +1,73 @@
+# =============================================================================
+# test_run.py  Known answers for the crossings runner
+# =============================================================================
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "crossings"))
+import run
+
+results = []
+
+
+def check(name, got, want):
+    ok = got == want
+    results.append(ok)
+    print(f"{'PASS' if ok else 'FAIL'} {name}: got {got!r}, want {want!r}")
+
+# -----------------------------------------------------------------------------
+# Parsing
+# -----------------------------------------------------------------------------
+text = ("startup ss_bcs ramp=1u: idd=4.2e-09, start_ms=2.2005\n"
+        "row startup, met on the schematic\n")
+check("parse_line", run.parse_figures(text, "startup", "ss_bcs"),
+      {"idd": 4.2e-09, "start_ms": 2.2005})
+check("parse_other_corner", run.parse_figures(text, "startup", "ss_0c_3v3"), None)
+check("parse_other_bench", run.parse_figures(text, "restart", "ss_bcs"), None)
+check("parse_garbled", run.parse_figures("line ff_wcs: ls_pct_per_v=0.1x\n", "line", "ff_wcs"), None)
+check("parse_error_text", run.parse_figures(
+    "restart ss_bcs dip=1m: ngspice: Timestep too small; see run.log\n", "restart", "ss_bcs"), None)
+check("parse_two_lines", run.parse_figures(text + text, "startup", "ss_bcs"), None)
+check("parse_empty", run.parse_figures("", "startup", "ss_bcs"), None)
+
+# -----------------------------------------------------------------------------
+# Judging
+# -----------------------------------------------------------------------------
+check("judge_max_under", run.judge(4.9, None, 5), "pass")
+check("judge_max_over", run.judge(5.1, None, 5), "FAIL")
+check("judge_min_over", run.judge(45.1, 45, None), "pass")
+check("judge_min_under", run.judge(44.9, 45, None), "FAIL")
+check("judge_absent_bound", run.judge(None, None, 5), "FAIL")
+check("judge_nan_bound", run.judge(float("nan"), 45, None), "FAIL")
+check("judge_printed", run.judge(3.0, None, None), "printed")
+check("judge_absent_printed", run.judge(None, None, None), "not printed")
+
+# -----------------------------------------------------------------------------
+# Limits: the tighter of two rows, in both orders
+# -----------------------------------------------------------------------------
+with tempfile.TemporaryDirectory() as folder:
+    first = Path(folder) / "a.toml"
+    second = Path(folder) / "b.toml"
+    first.write_text('[[spec]]\nname = "a"\nfigure = "x.f"\nmax = 5\nmin = 1\n')
+    second.write_text('[[spec]]\nname = "b"\nfigure = "x.f"\nmax = 3\nmin = 2\n'
+                      '[[spec]]\nname = "c"\nfigure = "x.g"\nmax = 1\ncorners = ["typ"]\n')
+    for label, order in (("ab", [first, second]), ("ba", [second, first])):
+        limits = run.load_limits(order)
+        check(f"limits_tighter_{label}", (limits["x.f"][0], limits["x.f"][1]), (2, 3))
+        check(f"limits_one_corner_{label}", "x.g" in limits, False)
+    broken = Path(folder) / "broken.toml"
+    broken.write_text("[[spec]\n")
+    try:
+        run.load_limits([broken])
+        check("limits_garbled", "read", "error")
+    except Exception:
+        check("limits_garbled", "error", "error")
+    try:
+        run.load_limits([Path(folder) / "missing.toml"])
+        check("limits_missing", "read", "error")
+    except OSError:
+        check("limits_missing", "error", "error")
+
+print(f"crossings: {sum(results)} passed, {len(results) - sum(results)} failed")
+sys.exit(0 if all(results) else 1)
