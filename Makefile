@@ -35,6 +35,7 @@ test-own: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 
