@@ -65,6 +65,16 @@ def load_limits(paths):
     return limits
 
 
+def worst(values, low, high):
+    """The printed value that a bound judges: the lowest against a minimum,
+    the highest against a maximum."""
+    if values is None:
+        return None
+    if low is not None and (high is None or values[0] < low):
+        return values[0]
+    return values[1]
+
+
 def judge(value, low, high):
     """pass, FAIL or printed for one figure; a bound figure must be there."""
     if low is None and high is None:
@@ -90,11 +100,12 @@ def limit_text(low, high):
 # -----------------------------------------------------------------------------
 # Output of signoff sim
 # -----------------------------------------------------------------------------
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:\.\.(\S+?))?(?:\(sigma \S+\))?$")
 
 
 def parse_figures(text, bench, corner):
-    """Figures of the one run of BENCH at CORNER; None if its line is absent or garbled."""
+    """Figures of the one run of BENCH at CORNER, each as (lowest, highest) of
+    the values printed under its name; None if the line is absent or garbled."""
     pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)$")
     found = [pattern.match(line) for line in text.splitlines()]
     found = [match for match in found if match]
@@ -106,9 +117,13 @@ def parse_figures(text, bench, corner):
         if not match:
             return None
         try:
-            figures[match.group(1)] = float(match.group(2))
+            low = float(match.group(2))
+            high = float(match.group(3)) if match.group(3) else low
         except ValueError:
             return None
+        if high < low:
+            return None
+        figures[match.group(1)] = (low, high)
     return figures
 
 # -----------------------------------------------------------------------------
@@ -137,6 +152,7 @@ def run_one(corner, bench, params):
         "command":  " ".join(command[:command.index("--out")] + command[command.index("-j") + 2:]),
         "status":   done.returncode,
         "figures":  figures,
+        "output":   done.stdout[-2000:] + done.stderr[-1000:],
     }
 
 
@@ -202,9 +218,17 @@ def rows(results, order, limits):
             if entry["figures"] is None:
                 continue
         for name, (low, high, _) in sorted(bound.items()):
-            value = entry["figures"].get(name)
-            out.append([entry["crossing"], bench, name, limit_text(low, high),
-                        "absent" if value is None else f"{value:.4g}",
+            values = entry["figures"].get(name)
+            if isinstance(values, (int, float)):
+                values = (values, values)
+            value = worst(values, low, high)
+            if values is None:
+                shown = "absent"
+            elif values[0] == values[1] or low is not None or high is not None:
+                shown = f"{value:.4g}"
+            else:
+                shown = f"{values[0]:.4g} to {values[1]:.4g}"
+            out.append([entry["crossing"], bench, name, limit_text(low, high), shown,
                         judge(value, low, high), entry["command"]])
     return out
 

@@ -22,7 +22,14 @@ def check(name, got, want):
 text = ("startup ss_bcs ramp=1u: idd=4.2e-09, start_ms=2.2005\n"
         "row startup, met on the schematic\n")
 check("parse_line", run.parse_figures(text, "startup", "ss_bcs"),
-      {"idd": 4.2e-09, "start_ms": 2.2005})
+      {"idd": (4.2e-09, 4.2e-09), "start_ms": (2.2005, 2.2005)})
+check("parse_range", run.parse_figures(
+    "lshift ff_wcs: out_at=4.1e-08..3.3, failures=0\n", "lshift", "ff_wcs"),
+    {"out_at": (4.1e-08, 3.3), "failures": (0.0, 0.0)})
+check("parse_sigma", run.parse_figures(
+    "startup typ ramp=1u mismatch: start_ms=0.19267..0.20553(sigma 0.00394)\n", "startup", "typ"),
+    {"start_ms": (0.19267, 0.20553)})
+check("parse_reversed_range", run.parse_figures("line typ: ls=0.3..0.1\n", "line", "typ"), None)
 check("parse_other_corner", run.parse_figures(text, "startup", "ss_0c_3v3"), None)
 check("parse_other_bench", run.parse_figures(text, "restart", "ss_bcs"), None)
 check("parse_garbled", run.parse_figures("line ff_wcs: ls_pct_per_v=0.1x\n", "line", "ff_wcs"), None)
@@ -34,6 +41,11 @@ check("parse_empty", run.parse_figures("", "startup", "ss_bcs"), None)
 # -----------------------------------------------------------------------------
 # Judging
 # -----------------------------------------------------------------------------
+check("worst_max", run.worst((1.0, 7.0), None, 5), 7.0)
+check("worst_min", run.worst((1.0, 7.0), 2, None), 1.0)
+check("worst_both_low", run.worst((1.0, 7.0), 2, 5), 1.0)
+check("worst_both_high", run.worst((3.0, 7.0), 2, 5), 7.0)
+check("worst_absent", run.worst(None, 2, 5), None)
 check("judge_max_under", run.judge(4.9, None, 5), "pass")
 check("judge_max_over", run.judge(5.1, None, 5), "FAIL")
 check("judge_min_over", run.judge(45.1, 45, None), "pass")
