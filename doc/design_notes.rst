@@ -176,3 +176,51 @@ start_ms is 0 on 100 ms and 1 s ramps, since the core has settled before
 the ramp ends. The added current is within the leakage quoted above and is
 included in the supply current that every bench measures (44.8 nA at
 typical, 4.2 nA at slow, 568 nA at fast in the startup bench).
+
+12 Restart bench stopped at ss devices with bcs passives
+========================================================
+
+At the crossing of ss devices with bcs resistors and capacitors (1.6 V,
+0 C), the restart bench stopped with a time step too small at node vdd,
+20 us into the first supply ramp, at every dip. The startup bench, whose
+transient starts with the same ramp, ran. The only difference was the first
+step: the restart bench asked for 1 us against a 20 us cap, the startup
+bench for 1 us against 10 us.
+
+Fix: the restart bench starts at 0.1 us and keeps the 20 us cap, so a 1 s
+hold and a 1 s return still take about 50 000 points. In plain ngspice runs
+of the failing deck, a 0.1 us first step, a 10 us cap and a 5 us cap each
+ran through. The bench then met its rows at that crossing and at typical
+and slow (``make crossings``, and ``signoff sim`` at typ and slow).
+
+13 VO ripple at the low-supply crossings
+========================================
+
+The top bench at ff, 70 C, 1.6 V (``make crossings``) counted one failure:
+VO moved 2.31% from its test-off value under the 1 MHz, 100 mV supply
+ripple, against the bench's own 1% bound. VREF moved 0.08%, well within its
+1%. Saving the inner nodes in a plain ngspice run of the core at that
+crossing showed VO following the ripple with a 20 mV step and a time
+constant near 150 ns, and the gate-stack node vg of stage 1 rising 22 mV
+with it. At 1.6 V the sense device XSN has only 0.24 V from drain to source,
+and every stage-1 current moves when its loop node, held to VDD by the
+1.35 pF compensation capacitor, follows the ripple faster than the loop can
+correct it. At 3.3 V the same devices have more than 2 V and VO stays within
+its bound.
+
+Attempts, each in plain ngspice runs of the core at ff, 70 C, 1.6 V with the
+same ripple (VO peak-to-peak, from 19.7 mV):
+
+==============================================  =========================================
+Change                                          Result
+==============================================  =========================================
+Pass device 20u/2u and 40u/4u (from 10u/1u)     19.2 and 18.0 mV
+100 fF and 300 fF more on VO                    19.6 and 13.9 mV
+0.3 to 1.2 pF from VBP to VDD                   17.4 to 15.7 mV
+Sense devices XSN and XS1 at 4 um length        14.6 mV
+0.6 pF from vg to VSS                           5.2 mV, top bench 1.18%; start-up at slow
+                                                then took 5.46 ms on a 1 us ramp
+==============================================  =========================================
+
+None is taken: the only change that comes near the bound costs the start-up
+row at slow. The case stays in signoff/pending with its figure.
