@@ -30,7 +30,7 @@ build: ctrl-vvp
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test-own: build
+test-own: build ctrl-cosim
 	bash tests/run_all.sh
 
 signoff: build

@@ -114,15 +114,15 @@ let n_out_fall_2 = (t_out_fall_2 - tck_first) / tck_period - frame_3
 let n_vref_fall  = (t_vref_fall  - tck_first) / tck_period - frame_3
 let us_out_rise  = (t_out_rise_1 - tck_first - frame_1 * tck_period) / 1u
 
-echo "frame 1 (01): s_vo closes $&n_vo_rise TCK and s_out $&n_out_rise_1 TCK after the frame end (expected 4 and 20)"
+echo "frame 1 (01): s_out closes $&n_out_rise_1 TCK and s_vo $&n_vo_rise TCK after the frame end (expected 4 and 20)"
 echo "frame 1 (01): s_out rises $&us_out_rise us after the frame end"
-echo "frame 2 (10): s_out opens $&n_out_fall_1, s_vo opens $&n_vo_fall, s_vref closes $&n_vref_rise, s_out closes $&n_out_rise_2 TCK after (expected 1 2 4 20)"
+echo "frame 2 (10): s_out opens $&n_out_fall_1, s_vo opens $&n_vo_fall, s_out closes $&n_out_rise_2, s_vref closes $&n_vref_rise TCK after (expected 1 2 4 20)"
 echo "frame 3 (wrong key): s_out opens $&n_out_fall_2, s_vref opens $&n_vref_fall TCK after (expected 1 2)"
 
-if abs(n_vo_rise - 4) > slack
+if abs(n_vo_rise - 20) > slack
   let failures = failures + 1
 end
-if abs(n_out_rise_1 - 20) > slack
+if abs(n_out_rise_1 - 4) > slack
   let failures = failures + 1
 end
 if abs(n_out_fall_1 - 1) > slack
@@ -131,10 +131,10 @@ end
 if abs(n_vo_fall - 2) > slack
   let failures = failures + 1
 end
-if abs(n_vref_rise - 4) > slack
+if abs(n_vref_rise - 20) > slack
   let failures = failures + 1
 end
-if abs(n_out_rise_2 - 20) > slack
+if abs(n_out_rise_2 - 4) > slack
   let failures = failures + 1
 end
 if abs(n_out_fall_2 - 1) > slack

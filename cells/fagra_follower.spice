@@ -12,10 +12,13 @@ XEN  source  en_b    tail    tail    sg13_hv_pmos w=4u    l=0.45u        $ serie
 * -----------------------------------------------------------------------------
 * Input pair
 * -----------------------------------------------------------------------------
-* The wells sit on the common source so VREF at 0.4 V keeps the pair in
-* saturation without body effect.
-XIP  mirror  inp     source  source  sg13_hv_pmos w=20u   l=2.5u ng=2   $ 50 um2; wide keeps XIP saturated at ff, 70 C
-XIN  out     inn     source  source  sg13_hv_pmos w=20u   l=2.5u ng=2   $ matched to XIP
+* The wells sit on VDD, not on the common source. The common source moves by
+* up to 0.8 V when the follower starts or meets the pad, and a well on it
+* would couple that step through about 100 fF of gate capacitance into fin
+* and VO. The price is about 60 fF from fin to VDD, so supply ripple reaches
+* fin in test mode.
+XIP  mirror  inp     source  vdd     sg13_hv_pmos w=20u   l=2.5u ng=2   $ 50 um2 for the offset; 3 fF to the source while off
+XIN  out     inn     source  vdd     sg13_hv_pmos w=20u   l=2.5u ng=2   $ matched to XIP
 
 * -----------------------------------------------------------------------------
 * Mirror load

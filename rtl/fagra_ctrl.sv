@@ -28,8 +28,8 @@ module fagra_ctrl (
     localparam logic [4:0]  STEP_IDLE   = 5'd0;
     localparam logic [4:0]  STEP_PAD    = 5'd1;
     localparam logic [4:0]  STEP_INPUT  = 5'd2;
-    localparam logic [4:0]  STEP_CLOSE  = 5'd4;
-    localparam logic [4:0]  STEP_OUT    = 5'd20;
+    localparam logic [4:0]  STEP_LAND   = 5'd4;
+    localparam logic [4:0]  STEP_FOLLOW = 5'd20;
 
     // =========================================================================
     // Frame receiver
@@ -110,21 +110,23 @@ module fagra_ctrl (
                                                              : STEP_INPUT + 5'd1;
                 end
 
-                STEP_CLOSE: begin
-                    gate_vo   <= (seq_target == SELECT_VO);
-                    gate_vref <= (seq_target == SELECT_VREF);
-                    gate_gnd  <= (seq_target == SELECT_GND);
-                    seq_step  <= (seq_target == SELECT_VO || seq_target == SELECT_VREF)
-                                 ? STEP_CLOSE + 5'd1 : STEP_IDLE;
+                // The pad meets the follower while it is off, so a running
+                // follower never drives a pad far from its input.
+                STEP_LAND: begin
+                    gate_out <= (seq_target == SELECT_VO || seq_target == SELECT_VREF);
+                    gate_gnd <= (seq_target == SELECT_GND);
+                    seq_step <= (seq_target == SELECT_VO || seq_target == SELECT_VREF)
+                                ? STEP_LAND + 5'd1 : STEP_IDLE;
                 end
 
-                STEP_OUT: begin
-                    gate_out <= (seq_target == SELECT_VO || seq_target == SELECT_VREF);
-                    seq_step <= STEP_IDLE;
+                STEP_FOLLOW: begin
+                    gate_vo   <= (seq_target == SELECT_VO);
+                    gate_vref <= (seq_target == SELECT_VREF);
+                    seq_step  <= STEP_IDLE;
                 end
 
                 default:
-                    seq_step <= (seq_step > STEP_OUT) ? STEP_IDLE : seq_step + 5'd1;
+                    seq_step <= (seq_step > STEP_FOLLOW) ? STEP_IDLE : seq_step + 5'd1;
             endcase
         end
     end
@@ -133,10 +135,12 @@ module fagra_ctrl (
     // Safe output decode
     // =========================================================================
     // Each gate needs its own bit set and every conflicting bit clear, so any
-    // register value that would close two conflicting gates opens both.
+    // register value that would close two conflicting gates opens both. The
+    // pad gate may close with the follower off, which leaves the pad on a
+    // high-impedance output.
     assign s_vo   = gate_vo   && !gate_vref && !gate_gnd;
     assign s_vref = gate_vref && !gate_vo   && !gate_gnd;
-    assign s_out  = gate_out  && !gate_gnd  && (gate_vo != gate_vref);
+    assign s_out  = gate_out  && !gate_gnd;
     assign s_gnd  = gate_gnd  && !gate_out  && !gate_vo && !gate_vref;
 
 endmodule

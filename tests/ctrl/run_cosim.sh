@@ -27,7 +27,7 @@ fi
 
 mkdir -p "$run"
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
-sed "s|{\$ROOT}|$root|g" "$root/benches/$deck" > "$run/$deck"
+sed -e "s|{\$ROOT}|$root|g" -e "s|\$ROOT|$root|g" "$root/benches/$deck" > "$run/$deck"
 
 # Run
 cd "$run"

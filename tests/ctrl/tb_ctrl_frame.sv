@@ -8,7 +8,7 @@ module tb_ctrl_frame;
     localparam logic [15:0] KEY         = 16'hF4A7;
     localparam int          HALF_PERIOD = 5;
     localparam int          WINDOW      = 30;
-    localparam int          FOLLOW_TCKS = 16;
+    localparam int          LAND_TCKS   = 16;
 
     `include "ctrl_harness.svh"
 
@@ -16,7 +16,7 @@ module tb_ctrl_frame;
     int    frame_end;
     int    checks;
     int    failures;
-    int    input_closed_cycle;
+    int    pad_closed_cycle;
     string event_name[$];
     int    event_cycle[$];
 
@@ -51,20 +51,26 @@ module tb_ctrl_frame;
         if ((s_vo && s_vref) || (s_out && s_gnd))
             violation("exclusion broken");
 
-    always @(s_vo or s_vref)
-        if (s_out || s_gnd)
-            violation("input gate changed with a pad gate closed");
+    always @(posedge s_out) begin
+        pad_closed_cycle = cycle;
+        if (s_vo || s_vref)
+            violation("pad gate closed on a running follower");
+    end
 
-    always @(posedge s_vo or posedge s_vref)
-        input_closed_cycle = cycle;
+    always @(posedge s_vo or posedge s_vref) begin
+        if (!s_out)
+            violation("follower started with its pad gate open");
+        else if (cycle - pad_closed_cycle < LAND_TCKS)
+            violation("follower started too soon after its pad gate closed");
+    end
+
+    always @(negedge s_vo or negedge s_vref)
+        if (s_out)
+            violation("follower stopped with its pad gate closed");
 
     always @(posedge s_gnd)
-        if (s_vo || s_vref)
+        if (s_vo || s_vref || s_out)
             violation("pad grounded with the follower on");
-
-    always @(posedge s_out)
-        if (cycle - input_closed_cycle < FOLLOW_TCKS)
-            violation("pad gate closed before the follower settled");
 
     // -------------------------------------------------------------------------
     // Frame driver
@@ -116,17 +122,17 @@ module tb_ctrl_frame;
         event_cycle.delete();
 
         send_frame(KEY, 2'b01);
-        expect_trace("open to 01",  "vo+@4 out+@20");
+        expect_trace("open to 01",  "out+@4 vo+@20");
         send_frame(KEY, 2'b10);
-        expect_trace("01 to 10",    "out-@1 vo-@2 vref+@4 out+@20");
+        expect_trace("01 to 10",    "out-@1 vo-@2 out+@4 vref+@20");
         send_frame(KEY, 2'b11);
         expect_trace("10 to 11",    "out-@1 vref-@2 gnd+@4");
         send_frame(KEY, 2'b01);
-        expect_trace("11 to 01",    "gnd-@1 vo+@4 out+@20");
+        expect_trace("11 to 01",    "gnd-@1 out+@4 vo+@20");
         send_frame(KEY, 2'b00);
         expect_trace("01 to 00",    "out-@1 vo-@2");
         send_frame(KEY, 2'b10);
-        expect_trace("00 to 10",    "vref+@4 out+@20");
+        expect_trace("00 to 10",    "out+@4 vref+@20");
         send_frame(KEY ^ 16'h8000, 2'b10);
         expect_trace("wrong key from 10", "out-@1 vref-@2");
         send_frame(KEY, 2'b11);
@@ -139,16 +145,17 @@ module tb_ctrl_frame;
         // Each key bit on its own must lock
         for (int b = 0; b < 16; b++) begin
             send_frame(KEY, 2'b01);
-            expect_trace($sformatf("unlock before bit %0d", b), "vo+@4 out+@20");
+            expect_trace($sformatf("unlock before bit %0d", b), "out+@4 vo+@20");
             send_frame(KEY ^ (16'h0001 << b), 2'b01);
             expect_trace($sformatf("key bit %0d flipped", b), "out-@1 vo-@2");
         end
 
-        // The second frame ends on the very edge that would close the pad for
-        // the first, so the pad must stay open until the second sequence.
+        // The second frame ends on the very edge that would start the follower
+        // for the first, so the follower must stay off until the second
+        // sequence and its pad gate must open and land again.
         send_frame(KEY, 2'b01);
         send_frame(KEY, 2'b10);
-        expect_trace("back-to-back 01 then 10", "vo+@-16 vo-@2 vref+@4 out+@20");
+        expect_trace("back-to-back 01 then 10", "out+@-16 out-@1 out+@4 vref+@20");
 
         // Reset mid-sequence opens everything with clk running
         send_frame(KEY, 2'b00);
@@ -166,7 +173,7 @@ module tb_ctrl_frame;
         end
         rst_n = 1'b1;
         frame_end = cycle;
-        expect_trace("after reset",  "vo+@-6 vo-@0");
+        expect_trace("after reset",  "out+@-6 out-@0");
 
         $display("ctrl_frame: %0d checks, %0d failures", checks, failures);
         if (failures == 0) begin
