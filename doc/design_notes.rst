@@ -224,3 +224,43 @@ Sense devices XSN and XS1 at 4 um length        14.6 mV
 
 None is taken: the only change that comes near the bound costs the start-up
 row at slow. The case stays in signoff/pending with its figure.
+
+14 VO pulled above its ceiling as test mode starts
+==================================================
+
+In the top bench, when the VO input gate and the follower enable closed,
+VO jumped to 1.44 V at fast, 1.13 V at typical and 1.02 V at slow. The input
+pair's wells sat on the common source, so the follower's input node fin had
+about 100 fF of gate capacitance to that node. While deselected, fin floated
+between 0.16 and 1.0 V and the tail node sat charged at VDD. When the gate
+and the enable closed together, fin's stale charge and the common source's
+jump of up to 1.5 V both landed on VO, a node of about 300 fF fed by
+nanoamps.
+
+Fix: the pair's wells are on VDD, which cuts fin's coupling to the common
+source to about 3 fF while the pair is off, at the cost of about 60 fF from
+fin to VDD. While no input is selected, fin is parked on a 0.6 pF reservoir
+that a zero-Vgs sg13_lv tie holds at VO, so the VO gate closes on a node
+already within 5 to 15 mV of VO. VREF's gate reaches VREF through a zero-Vgs
+limiter carrying a sixth of the stage-2 current, so the roughly 50 fC that
+fin brings from VO lifts VREF by 3 to 4 mV instead of 10 to 15 mV.
+
+15 VO pulled down when the pad lands
+====================================
+
+The controller closed the pad gate after the follower was running, so the
+follower's output met the 30 pF pad at 0 V. Its inverting input fell to
+about 0 V, the common source fell by about 0.8 V and pulled VO down through
+XIP's gate: VO dipped to 0.64 to 0.70 V, so VO − VREF fell to 0.23 V at
+slow, and the first-stage loop then overshot to 1.29 V at fast.
+
+Fix: the controller now closes the pad gate on the idle follower (step 4
+after the frame) and starts the follower 16 TCK later (step 20), so a
+running follower never meets a pad far from its input, and the wells on VDD
+(note 14) carry what common-source movement remains to VO through a few fF.
+In ``signoff sim`` runs of the top bench the highest VO is 0.92 V at
+typical, 0.82 V at slow and 0.99 V at fast, now reached during start-up,
+and VO − VREF stays at 0.40 V or more. The controller's frame tests check
+the new order: the pad gate never closes on a running follower, the
+follower starts only after its pad gate has been closed 16 TCK, and it
+never stops with its pad gate closed.
