@@ -94,46 +94,61 @@ if (idd_na gt 0.4) and (vo_off - vref_off ge 0.3)
   * ---------------------------------------------------------------------------
   * Pad step after each follower start
   * ---------------------------------------------------------------------------
-  * The pad rises from ground to VO and falls from VO to VREF. Overshoot is
-  * taken past the final value in the direction of travel, and settling is
-  * the last exit from a 1 mV band around the sampled value, both from the
-  * follower's start. A sentinel left by a failed meas gives no figure.
-  let vo_peak    = -1
-  let vref_floor = 1e3
-  let vo_exit    = -1
-  let vref_exit  = -1
-  meas tran vo_peak    max v(pad) from=$&start_vo   to=$&sample_vo
-  meas tran vref_floor min v(pad) from=$&start_vref to=$&sample_vref
-  let band_vo   = abs(v(pad) - pad_vo)
-  let band_vref = abs(v(pad) - pad_vref)
-  meas tran vo_exit    when band_vo=1e-3   cross=last from=$&start_vo   to=$&sample_vo
-  meas tran vref_exit  when band_vref=1e-3 cross=last from=$&start_vref to=$&sample_vref
-
-  let step_ok = 1
-  if (vo_peak lt 0) or (vref_floor gt 1e2) or (vo_exit lt 0) or (vref_exit lt 0)
-    let step_ok = 0
-    echo "testpath: a pad step measurement failed, no overshoot or settling figure"
-  end
+  * The pad rises from ground to VO and falls from VO to VREF. Each step runs
+  * from the follower's start to the pad's sample, settles into a 1 mV band
+  * around the sampled value and must stay there for the last 0.25 ms.
   if (pad_vo lt 0.2) or (pad_vo - pad_vref lt 0.2)
-    let step_ok = 0
     echo "testpath: the pad did not step between ground, VO and VREF"
-  end
-  if step_ok
-    let over_vo     = (vo_peak - pad_vo) * 1000
-    let over_vref   = (pad_vref - vref_floor) * 1000
-    let settle_vo   = (vo_exit - start_vo) * 1e6
-    let settle_vref = (vref_exit - start_vref) * 1e6
-    echo "testpath: overshoot $&over_vo mV rising to VO, $&over_vref mV falling to VREF"
-    echo "testpath: within 1 mV $&settle_vo us after VO, $&settle_vref us after VREF is selected"
+  else
+    let step_wave   = v(pad)
+    let step_final  = pad_vo
+    let step_rising = 1
+    let step_from   = start_vo
+    let step_to     = sample_vo
+    let step_band   = 1e-3
+    let step_quiet  = 0.25m
+    .include $ROOT/benches/lib/step.spi
+    let vo_step_ok  = step_ok
+    let over_vo     = step_overshoot * 1000
+    let settle_vo   = step_time * 1e6
 
-    * A pad still moving when it is sampled has not settled at all.
-    if (settle_vo gt 1250) or (settle_vref gt 1250)
-      echo "testpath: the pad was still settling 0.25 ms before its sample, no figure"
+    let step_wave   = v(pad)
+    let step_final  = pad_vref
+    let step_rising = 0
+    let step_from   = start_vref
+    let step_to     = sample_vref
+    let step_band   = 1e-3
+    let step_quiet  = 0.25m
+    .include $ROOT/benches/lib/step.spi
+    let vref_step_ok = step_ok
+    let over_vref    = step_overshoot * 1000
+    let settle_vref  = step_time * 1e6
+
+    if vo_step_ok and vref_step_ok
+      echo "testpath: overshoot $&over_vo mV rising to VO, $&over_vref mV falling to VREF"
+      echo "testpath: within 1 mV $&settle_vo us after VO, $&settle_vref us after VREF is selected"
+
+      * worse of the two steps
+      let worse_a    = over_vo
+      let worse_b    = over_vref
+      let worse_high = 1
+      .include $ROOT/benches/lib/worse.spi
+      let overshoot_ok  = worse_ok
+      let pad_overshoot = worse_value
+
+      let worse_a    = settle_vo
+      let worse_b    = settle_vref
+      let worse_high = 1
+      .include $ROOT/benches/lib/worse.spi
+      let settling_ok = worse_ok
+      let pad_settle  = worse_value
+
+      if overshoot_ok and settling_ok
+        echo "pad_overshoot_mv = $&pad_overshoot"
+        echo "pad_settle_us = $&pad_settle"
+      end
     else
-      let pad_overshoot = max(over_vo, over_vref)
-      let pad_settle    = max(settle_vo, settle_vref)
-      echo "pad_overshoot_mv = $&pad_overshoot"
-      echo "pad_settle_us = $&pad_settle"
+      echo "testpath: a pad step was not measured or had not settled, no overshoot or settling figure"
     end
   end
 else

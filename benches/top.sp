@@ -185,28 +185,31 @@ end
 * -----------------------------------------------------------------------------
 * VO supplies lv devices, so its highest value counts from time zero, through
 * start-up, ripple and every frame. A sentinel that a failed meas leaves in
-* place gives no figure and counts as a failure.
+* place, or a record that stops before 12 ms, gives no figure and counts as
+* a failure.
+let record_until = 12m
+.include $ROOT/benches/lib/record.spi
+
 let vo_headroom  = v(xtop.vo) - v(vref)
-let vref_offset  = abs(v(vref) - vref_ref)
 let vo_peak      = -1
 let headroom_low = -10
-let vref_swing   = -1
 meas tran vo_peak      max v(xtop.vo)  from=0     to=12m
 meas tran headroom_low min vo_headroom from=5.11m to=12m
-meas tran vref_swing   max vref_offset from=7.1m  to=12m
 
-* A meas window past the end of the record is cut short without an error, so
-* a record that stops early is refused here.
-let record_end = time[length(time) - 1]
-if record_end lt 12m - 1n
-  let vo_peak = -1
-  echo "top: record ends at $&record_end s, before 12 ms"
-end
+let exc_wave      = v(vref)
+let exc_reference = vref_ref
+let exc_from      = 7.1m
+let exc_to        = 12m
+.include $ROOT/benches/lib/excursion.spi
+let vref_swing = exc_excursion
+
+let ceiling_ok = 0
 echo "top: VO at most $&vo_peak V, at least $&headroom_low V above VREF, VREF within $&vref_swing V of its test-off value in test mode"
-if (vo_peak lt 0) or (headroom_low lt -9) or (vref_swing lt 0)
+if (record_ok eq 0) or (vo_peak lt 0) or (headroom_low lt -9) or (exc_ok eq 0)
   let failures = failures + 1
   echo "top: VO or VREF record not measured"
 else
+  let ceiling_ok = 1
   if (vo_peak gt 1.3) or (headroom_low lt 0.3)
     let failures = failures + 1
     echo "top: VO outside 1.3 V or closer than 0.3 V to VREF"
@@ -219,18 +222,29 @@ end
 * The supply current with the follower settled, less the test-off current,
 * is the tail current, because the level shifters and the enable gate are
 * static and neither input draws current once fin has settled.
+let tail_ok         = 0
 let frame_vo_sink   = 1
 let frame_vref_sink = 1
 meas tran frame_vo_sink   avg i(vsrc) from=9.2m  to=9.39m
 meas tran frame_vref_sink avg i(vsrc) from=11.15m to=11.34m
-if (frame_vo_sink ge 0) or (frame_vref_sink ge 0) or (record_end lt 12m - 1n)
+if (frame_vo_sink ge 0) or (frame_vref_sink ge 0) or (record_ok eq 0)
   let failures = failures + 1
   echo "top: supply current in test mode not measured"
 else
   let tail_vo   = (-frame_vo_sink - idd_ref) * 1e9
   let tail_vref = (-frame_vref_sink - idd_ref) * 1e9
-  let tail_low  = min(tail_vo, tail_vref)
   echo "top: follower tail $&tail_vo nA on VO, $&tail_vref nA on VREF"
+
+  * lower of the two frames
+  let worse_a    = tail_vo
+  let worse_b    = tail_vref
+  let worse_high = 0
+  .include $ROOT/benches/lib/worse.spi
+  let tail_ok  = worse_ok
+  let tail_low = worse_value
+  if tail_ok eq 0
+    let failures = failures + 1
+  end
 end
 
 * supply current with test mode off, before the ripple
@@ -242,13 +256,13 @@ echo "vref_v = $&vref_v"
 echo "vo_v = $&vo_v"
 echo "idd_na = $&idd"
 echo "vref_hold_error_pct = $&vref_hold_error"
-if (vo_peak ge 0) and (headroom_low ge -9) and (vref_swing ge 0)
+if ceiling_ok
   let vref_excursion = vref_swing * 1000
   echo "vo_max_v = $&vo_peak"
   echo "vo_above_vref_min_v = $&headroom_low"
   echo "vref_test_excursion_mv = $&vref_excursion"
 end
-if (frame_vo_sink lt 0) and (frame_vref_sink lt 0) and (record_end ge 12m - 1n)
+if tail_ok
   echo "follower_tail_na = $&tail_low"
 end
 echo "failures = $&failures"

@@ -106,6 +106,91 @@ inv_falling_gate       ok       0              0
 inv_short              ok       0              0
 inv_no_current         ok       0              0
 inv_no_drain           ok       0              0
+
+# tau 100 us into 1 mV: tau ln(1 / 1m) and tau ln(0.8 / 1m)
+step_rc_rise           ok        1             0
+step_rc_rise           overshoot 0             1e-5
+step_rc_rise           time      690.776e-6    0.5%
+step_rc_fall           ok        1             0
+step_rc_fall           overshoot 0             1e-5
+step_rc_fall           time      668.461e-6    0.5%
+step_early_from        ok        1             0
+step_early_from        time      1.190776e-3   0.5%
+# zeta 0.5: exp(-pi zeta / sqrt(1 - zeta^2)), last 1 mV crossing of the ideal response
+step_ring_rise         ok        1             0
+step_ring_rise         overshoot 0.163034      1%
+step_ring_rise         time      200.83e-6     1%
+step_ring_fall         ok        1             0
+step_ring_fall         overshoot 0.163034      1%
+step_ring_fall         time      200.83e-6     1%
+step_quiet_met         ok        1             0
+step_quiet_met         time      690.776e-6    0.5%
+step_quiet_missed      ok        0             0
+step_swapped_rise      ok        0             0
+step_swapped_fall      ok        0             0
+step_not_settled       ok        0             0
+step_wrong_final       ok        0             0
+step_past_record       ok        0             0
+step_reversed_window   ok        0             0
+step_bad_sense         ok        0             0
+step_zero_band         ok        0             0
+step_one_point         ok        0             0
+step_no_wave           ok        0             0
+step_no_final          ok        0             0
+step_no_rising         ok        0             0
+step_no_from           ok        0             0
+step_no_to             ok        0             0
+step_no_band           ok        0             0
+step_no_quiet          ok        0             0
+
+worse_high_first       ok       1              0
+worse_high_first       value    3              0
+worse_high_second      ok       1              0
+worse_high_second      value    3              0
+worse_high_negative    ok       1              0
+worse_high_negative    value    -1             0
+worse_low_first        ok       1              0
+worse_low_first        value    2              0
+worse_low_second       ok       1              0
+worse_low_second       value    2              0
+worse_low_negative     ok       1              0
+worse_low_negative     value    -4             0
+worse_equal            ok       1              0
+worse_equal            value    2.5            0
+worse_bad_sense        ok       0              0
+worse_two_values       ok       0              0
+worse_not_a_number     ok       0              0
+worse_no_first         ok       0              0
+worse_no_second        ok       0              0
+worse_no_sense         ok       0              0
+
+# 3 mV one way and 5 mV the other about 0.4 V
+exc_below_larger       ok        1             0
+exc_below_larger       excursion 5e-3          1e-6
+exc_above_larger       ok        1             0
+exc_above_larger       excursion 5e-3          1e-6
+exc_window             ok        1             0
+exc_window             excursion 3e-3          1e-6
+exc_offset_reference   ok        1             0
+exc_offset_reference   excursion 6e-3          1e-6
+exc_past_record        ok        0             0
+exc_reversed_window    ok        0             0
+exc_two_references     ok        0             0
+exc_one_point          ok        0             0
+exc_no_wave            ok        0             0
+exc_no_reference       ok        0             0
+exc_no_from            ok        0             0
+exc_no_to              ok        0             0
+
+record_full            ok       1              0
+record_full            end      4e-3           1e-12
+record_past_end        ok       1              0
+record_rounding        ok       1              0
+record_short           ok       0              0
+record_just_short      ok       0              0
+record_two_ends        ok       0              0
+record_no_end          ok       0              0
+record_no_transient    ok       0              0
 EOF
 )
 
