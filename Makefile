@@ -6,6 +6,7 @@ CONFIG := signoff/fagra.toml
 .DEFAULT_GOAL := all
 
 include tests/ctrl/ctrl.mk
+include layout/layout.mk
 
 .PHONY: all sim build test test-own signoff results crossings rules clean
 
@@ -25,12 +26,12 @@ sim: build
 # -----------------------------------------------------------------------------
 # Views
 # -----------------------------------------------------------------------------
-build: ctrl-vvp
+build: ctrl-vvp gds
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test-own: build ctrl-cosim
+test-own: build ctrl-cosim rules
 	bash tests/run_all.sh
 
 signoff: build
@@ -54,7 +55,7 @@ crossings: build
 	python3 crossings/run.py --jobs $(or $(JOBS),8)
 
 # Latch-up and wide-metal spacing on the drawn core
-rules:
+rules: gds
 	$(PYTHON_EXE) layout/check_rules.py build/gds/fagra_core.gds --cell fagra_core
 
 clean:

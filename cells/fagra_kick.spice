@@ -20,7 +20,7 @@ XKL  limit kick  kick  vss  sg13_lv_nmos w=150u  l=10u ng=6   $ twice the replic
 * -----------------------------------------------------------------------------
 * Release once the loop conducts
 * -----------------------------------------------------------------------------
-XPM  sense vbp   vdd   vdd  sg13_hv_pmos w=2u    l=10u        $ unit copy of the loop current
+XPM  sense vbp   vdd   vdd  sg13_hv_pmos w=2u    l=10u ng=2   $ unit copy of the loop current
 XND  sense sense vss   vss  sg13_hv_nmos w=3u    l=10u        $ diode for the release mirror
 XNO  trig  sense vss   vss  sg13_hv_nmos w=1u    l=10u        $ discharges the kick node
 
@@ -36,12 +36,5 @@ XTH  sense vss   vss   vss  sg13_lv_nmos w=10u   l=10u        $ 0.9 nA at typ ag
 * kick is armed on a supply that rises slowly or sits still. Once the loop
 * conducts, XNO sinks two decades more than it.
 XPU  trig  vdd   vdd   vdd  sg13_hv_pmos w=20u   l=0.45u ng=2 $ 20 fA at ss, 0 C, 0.2 nA at ff, 70 C
-
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-XWTR  trig     vss  cparasitic c=3f
-XWSE  sense    vss  cparasitic c=2f
-XWLM  limit    vss  cparasitic c=5f
 
 .ends fagra_kick
