@@ -13,11 +13,6 @@ vsup  vsup  0    pwl(0 0 100u {vdd})
 rsup  vsup  vdd  20
 vvddl vddl  0    pwl(0 0 1.1m 0 1.2m {vddl})
 
-* Backward Euler and a charge tolerance of 0.01 fC, as in the testpath deck:
-* with the defaults ngspice stalled during the supply ramp at typical
-* (timestep too small at node vdd). The current is averaged over 1 ms.
-.option maxord=1 chgtol=1e-16
-
 * -----------------------------------------------------------------------------
 * Test mode off
 * -----------------------------------------------------------------------------
@@ -38,7 +33,9 @@ cpad  pad   0  30p
 set num_threads=1
 
 * A transient rather than an op: a failed op would silently fall back to one.
-tran 1u 8m 0 10u
+* Keep the step at 1 us. With 10 us steps ngspice stopped in the supply ramp
+* (timestep too small at node vdd) in up to half of the runs.
+tran 1u 8m 0 1u
 
 * -----------------------------------------------------------------------------
 * Average over the last 1 ms

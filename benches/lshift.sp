@@ -12,9 +12,10 @@ Fagra level shifter
 * Supplies
 * -----------------------------------------------------------------------------
 * VDDL stays at 0 V for 1 ms after VDD starts, as an absent logic supply.
+* Later it collapses in 10 us with in high, and returns after 300 us.
 vsup   sup   0  pwl(0 0  10u 0  110u {vdd})
 rsup   sup   vdd  20
-vvddl  vddl  0  pwl(0 0  1m 0   1.1m {vddl})
+vvddl  vddl  0  pwl(0 0  1m 0   1.1m {vddl}  3.6m {vddl}  3.61m 0  3.9m 0  4.0m {vddl})
 
 * -----------------------------------------------------------------------------
 * Input from a kit buffer on VDDL
@@ -23,7 +24,8 @@ vvddl  vddl  0  pwl(0 0  1m 0   1.1m {vddl})
 vset   set   0  pwl(0 0
 +                   1.5m 0  {1.5m+edge} {vddl}  1.8m {vddl}  {1.8m+edge} 0
 +                   2.1m 0  {2.1m+edge} {vddl}  2.4m {vddl}  {2.4m+edge} 0
-+                   2.7m 0  {2.7m+edge} {vddl}  3.0m {vddl}  {3.0m+edge} 0)
++                   2.7m 0  {2.7m+edge} {vddl}  3.0m {vddl}  {3.0m+edge} 0
++                   3.3m 0  {3.3m+edge} {vddl})
 xbuf   in    set   vddl 0  sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
@@ -38,7 +40,7 @@ coutb  out_b 0  20f
 .control
 set num_threads=1
 
-tran 10n 3.3m 0 1u
+tran 10n 4.3m 0 1u
 
 let failures = 0
 let vdd_end  = v(vdd)[length(time) - 1]
@@ -88,7 +90,7 @@ end
 * -----------------------------------------------------------------------------
 let out_high_v = vdd_end
 let out_low_v  = 0
-foreach at 1.75m 2.35m 2.95m
+foreach at 1.75m 2.35m 2.95m 3.55m 4.25m
   let out_at  = -1
   let outb_at = -1
   meas tran out_at  find v(out)   at=$at
@@ -150,10 +152,35 @@ if delay_worst ge 1u
 end
 
 * -----------------------------------------------------------------------------
+* VDDL collapse with in high
+* -----------------------------------------------------------------------------
+* out must fall within 10 us of VDDL leaving its range (90% of its level),
+* and stay low with out_b high until VDDL returns.
+let vddl_edge = 0.9 * vddl_end
+set vddl_edge = "$&vddl_edge"
+let vddl_loss = 1
+meas tran vddl_loss trig v(vddl) val=$vddl_edge fall=1 targ v(out) val=$half fall=1 td=3.5m
+if vddl_loss le 0 or vddl_loss ge 10u
+  let failures = failures + 1
+  echo "check failed: out fell $&vddl_loss s after VDDL, or not at all"
+end
+let out_loss  = vdd_end
+let outb_loss = 0
+meas tran out_loss  max v(out)   from=3.62m to=3.9m
+meas tran outb_loss min v(out_b) from=3.62m to=3.9m
+if out_loss ge low_max or outb_loss le high_min
+  let failures = failures + 1
+  echo "check failed: out up to $&out_loss V, out_b down to $&outb_loss V without VDDL"
+end
+let lshift_vddl_loss_ns = vddl_loss * 1e9
+echo "lshift_vddl_loss_ns = $&lshift_vddl_loss_ns"
+
+* -----------------------------------------------------------------------------
 * Edge count over the whole run
 * -----------------------------------------------------------------------------
-* Three input pulses give three pulses on each output; out_b also rises once
-* with VDD. Any other crossing of mid-rail is a glitch.
+* Three input pulses give three pulses on each output. The fourth input pulse
+* is ended by the VDDL collapse and starts again on its return. out_b also
+* rises once with VDD. Any other crossing of mid-rail is a glitch.
 let out_hi  = v(out) gt half
 let outb_hi = v(out_b) gt half
 let points  = length(out_hi)
@@ -164,7 +191,7 @@ let out_falls  = mean(out_step lt 0) * length(out_step)
 let outb_rises = mean(outb_step gt 0) * length(outb_step)
 let outb_falls = mean(outb_step lt 0) * length(outb_step)
 * Counts come from a mean, so compare them to half an edge.
-if abs(out_rises - 3) gt 0.5 or abs(out_falls - 3) gt 0.5 or abs(outb_rises - 4) gt 0.5 or abs(outb_falls - 3) gt 0.5
+if abs(out_rises - 5) gt 0.5 or abs(out_falls - 4) gt 0.5 or abs(outb_rises - 5) gt 0.5 or abs(outb_falls - 5) gt 0.5
   let failures = failures + 1
   echo "check failed: out rose $&out_rises and fell $&out_falls times, out_b rose $&outb_rises and fell $&outb_falls times"
 end
@@ -175,9 +202,9 @@ echo "lshift_delay_ns = $&lshift_delay_ns"
 * Static VDD current, settled states
 * -----------------------------------------------------------------------------
 * Each window ends where VDDL or in next moves: first without VDDL, then
-* with in low and in high.
+* with in low and in high, and last after the VDDL collapse.
 let static_worst = 0
-foreach window 0.9m 1.4m 2.0m 2.3m 2.6m 2.9m
+foreach window 0.9m 1.4m 2.0m 2.3m 2.6m 2.9m 3.5m 3.8m
   let to_time = $window + 100u
   set to_time = "$&to_time"
   let idd_sink = 1

@@ -30,6 +30,11 @@ let idd = -i(vdd)
 print idd
 set idd_op = "$&idd"
 
+* An armed kick draws nanoamps in the zero-current state, so VO must stand
+* clear of VREF as well.
+let vo_gap = v(vo) - v(vref)
+set vo_gap_op = "$&vo_gap"
+
 * -----------------------------------------------------------------------------
 * Noise
 * -----------------------------------------------------------------------------
@@ -50,7 +55,7 @@ setplot noise2
 let noise_total = onoise_total
 print noise_total
 
-if $idd_op gt 0.4e-9
+if ($idd_op gt 0.4e-9) and ($vo_gap_op gt 0.2)
   if (noise_total gt 0) and ($density_low gt $density_high)
     let vref_noise_uvrms = noise_total * 1e6
     echo "vref_noise_uvrms = $&vref_noise_uvrms"

@@ -30,6 +30,11 @@ let idd = -i(vdd)
 print idd
 set idd_op = "$&idd"
 
+* An armed kick draws nanoamps in the zero-current state, so VO must stand
+* clear of VREF as well.
+let vo_gap = v(vo) - v(vref)
+set vo_gap_op = "$&vo_gap"
+
 * -----------------------------------------------------------------------------
 * Rejection
 * -----------------------------------------------------------------------------
@@ -41,7 +46,7 @@ let gain_10khz = 1
 meas ac gain_100hz find vdb(vref) at=100
 meas ac gain_10khz find vdb(vref) at=10k
 
-if $idd_op gt 0.4e-9
+if ($idd_op gt 0.4e-9) and ($vo_gap_op gt 0.2)
   if (gain_100hz lt 0) and (gain_10khz lt 0)
     let psrr_100hz_db = -gain_100hz
     let psrr_10khz_db = -gain_10khz

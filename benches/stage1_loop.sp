@@ -34,6 +34,11 @@ let idd = -i(vdd)
 print idd
 set idd_op = "$&idd"
 
+* An armed kick draws nanoamps in the zero-current state, so VO must stand
+* clear of VREF as well.
+let vo_gap = v(vo) - v(vref)
+set vo_gap_op = "$&vo_gap"
+
 * -----------------------------------------------------------------------------
 * Return ratio
 * -----------------------------------------------------------------------------
@@ -47,7 +52,7 @@ ac dec 20 0.01 100meg
 let rr_ti = -i(vprobe) / (i(vprobe) + 1)
 .include $ROOT/benches/lib/return_ratio.spi
 
-if $idd_op gt 0.4e-9
+if ($idd_op gt 0.4e-9) and ($vo_gap_op gt 0.2)
   if rr_ok
     echo "loop_gain_db = $&rr_dc_db"
     echo "unity_gain_hz = $&rr_ugf"

@@ -114,10 +114,126 @@ not work. Each departure is listed below with its reason.
   current, because the conducting core draws 4.2 nA at slow, 0 C, which is
   itself under a tenth of its typical 45 nA.
 
-4 Known limitation
-==================
+4 Review of the first whole design
+==================================
 
-A level shifter whose output is high holds it if VDDL then collapses, since
-its latch runs on VDD. The gate stays closed until VDDL returns and RST_N
-resets the controller, or until VDD is cycled. This can only happen in test
-mode, and the top bench does not exercise it.
+The first design that met every locked row on the schematic was simulated
+again with its inner nodes saved, at the three corners. Five cases came out
+of its waveforms, each below with its failing case, severity, fix and the
+row or run that covers it now.
+
+R11 No start-up on a slow supply ramp
+-------------------------------------
+
+Failing case (serious): with the startup bench at a 1 s ramp the core stayed
+in its zero-current state, 9.6 pA at the end of the run at slow and 28 pA at
+typical, against 4.2 nA and 44.8 nA when it conducts. The capacitor kick
+couples C dV/dt, 0.5 pA through 0.15 pF at 3.3 V/s, so it only worked on
+fast ramps.
+
+Fix: the kick is kept, and an hv PMOS held off by its gate on VDD pulls the
+kick node up by its leakage for as long as the loop is dead, while a
+zero-Vgs sink keeps the picoamps of a low state away from the release
+mirror (design notes, note 11). Its current, at most 0.2 nA at fast, 70 C,
+is in every supply-current figure.
+
+Covered by: own rows startup_slow_ramp (ramps of 100 ms and 1 s, every
+corner), restart_slow_return (a 1 s dip to 0.8 V with a 1 s return) and
+startup_mismatch (1 us and 1 s ramps, 30 samples at typical), in the
+signoff run, and the startup and restart benches at every crossing
+(``make crossings``).
+
+R12 VO above its ceiling in test mode
+-------------------------------------
+
+Failing case (serious): in the top bench VO jumped to 1.44 V at fast when
+the VO input gate and the follower enable closed, and dipped to 0.64 V when
+the running follower met the pad at 0 V, leaving VO − VREF at 0.23 V at
+slow before a rebound to 1.29 V at fast. VREF moved by up to 15 mV. The
+headroom bench, which holds no test frame, saw none of it.
+
+Fix: the follower's wells are on VDD, its input is parked at VO while
+deselected, VREF's gate goes through a zero-Vgs limiter, and the controller
+lands the pad on the idle follower before it starts (design notes, notes 14
+and 15). No test-path figure or pair area was eased.
+
+Covered by: own rows top_vo_ceiling (VO at most 1.3 V over the whole record)
+and top_vo_headroom (VO − VREF at least 0.3 V from the end of start-up), at
+every corner, the printed vref_test_excursion, and the controller's frame
+tests in tests/ctrl/tb_ctrl_frame.sv.
+
+R13 A gate left closed when VDDL collapses
+------------------------------------------
+
+R13_TEXT
+
+R14 Figures the review table did not print
+------------------------------------------
+
+Failing case (moderate): the pad's overshoot (R5), its settling time to
+1 mV (R6), the stage-2 inversion coefficient at fast, 70 C (R9), the
+follower's tail current and the main supply current at every corner were
+not printed.
+
+Fix: the testpath bench prints pad_overshoot_mv and pad_settle_us, the
+headroom bench prints stage2_inversion from a gate sweep of a copy of the
+zero-Vgs device at its operating point (benches/lib/inversion.spi, with its
+known answers in tests/cases/measure_inversion.sp), and the top bench
+prints follower_tail_na and idd_na at every corner.
+
+Covered by: printed (stretch) rows pad_overshoot, pad_settling,
+stage2_inversion, follower_tail, supply_current_corners and
+vref_test_excursion in the signoff run. None is bound.
+
+R15 Simulator options at level-shifter edges
+--------------------------------------------
+
+R15_TEXT
+
+5 Reading of the layout plan
+============================
+
+The plan for the drawn core was read against the sign-off command's rules
+before any device was drawn. Three cases came out of it.
+
+R16 The core's schematic must bring its sub-blocks
+--------------------------------------------------
+
+Failing case (serious): once fagra_core is listed as a leaf in place of its
+three sub-blocks, signoff finds a subcircuit only in the cell's own files
+and their includes, another listed cell or the kit, so a fagra_core
+schematic that only instantiated fagra_stage1, fagra_kick and fagra_stage2
+could be neither simulated nor compared.
+
+Fix: cells/fagra_core.spice includes its three sub-blocks, which serves both
+configurations.
+
+Covered by: ``signoff run signoff/core.toml`` (LVS and the core_line bench)
+and every core bench of the signoff run.
+
+R17 Circuit faults that no longer reach the run
+-----------------------------------------------
+
+Failing case (serious): once the core is drawn its extraction is simulated
+whatever cells/ says, so a planted fault that edits only the schematic of
+the core would pass unseen, and the planted fault would seem caught only
+while the schematic is simulated.
+
+Fix: the planted fault that ties stage 2 to VDD changes the layout script
+and the matching schematic line together, and is built with
+``make gds``.
+
+Covered by: the [[fault]] entry stage2_on_vdd_layout, once the drawn core
+is signed off; until then the schematic fault stage2_on_vdd stands.
+
+R18 End dummies that carry current
+----------------------------------
+
+Failing case (moderate): an sg13_lv end dummy that shared a stage-2 unit's
+VO drain, with its gate and source on VSS, would be one more zero-Vgs unit
+without body effect, some 30 nA at fast and 70 C, and would move VREF.
+
+Fix: every dummy sits on its own diffusion with each terminal tied off.
+
+Covered by: LVS of the drawn core in ``signoff run signoff/core.toml``,
+which counts any such dummy as an extra device.
