@@ -15,11 +15,11 @@ Fagra test-path error at the pad
 * and falls back to a non-conducting transient solution.
 .param edge = 5n
 
-* Backward Euler and a charge tolerance of 0.01 fC: with gear of order 2,
-* the trapezoidal rule or the default 10 fC, ngspice stalls at a select edge
-* (timestep too small at node vdd) in some mismatch samples and at fast. The
-* pad is sampled 1.5 ms after each follower start, where these settings move
-* the figures by under 0.2 uV in the samples that run either way.
+* Backward Euler and a charge tolerance of 0.01 fC: with gear of order 2
+* ngspice stops at a select breakpoint (timestep too small at node vdd) in
+* about one run in 66, before any node moves. The pad is sampled 1.5 ms
+* after each follower start, where these settings move the figures by under
+* 0.4 uV in the runs that finish either way.
 .option maxord=1 chgtol=1e-16
 .param t0   = 4m
 

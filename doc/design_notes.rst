@@ -109,7 +109,7 @@ mismatch samples. Where all three ran, the pad figures agree to 0.2 uV.
 The charge tolerance of 0.01 fC was added when backward Euler alone still
 stalled at the VREF select edge at fast, 3.3 V. The idd deck, which also
 holds the whole top cell, later stalled during its supply ramp at typical
-and takes the same two options.
+and took the same two options until note 17 found the cause.
 
 8 Controller image reused after an operating point
 ==================================================
@@ -264,3 +264,81 @@ and VO − VREF stays at 0.40 V or more. The controller's frame tests check
 the new order: the pad gate never closes on a running follower, the
 follower starts only after its pad gate has been closed 16 TCK, and it
 never stops with its pad gate closed.
+
+16 Logic-supply loss left a gate closed
+======================================
+
+Without VDDL neither input device of a level shifter's latch conducts, so a
+shifter set high stayed high and kept its mux gate closed until VDDL
+returned and the controller was reset. Leakage differs about 1800 times
+between fast and slow (35 pA against 0.02 pA per shifter), so no static
+detector of VDDL could stay under a nanoamp at fast and still act within
+10 us at slow.
+
+Fix: the fall of VDDL is coupled through a 54 fF MIM onto a floating node,
+hold, which turns on a PMOS lifting q_b, and the power-up keeper, now gated
+by q_b, pulls q low. A restore device, gated by a buffered out_b so that it
+cannot act before the flip is done, brings hold back to VDD. When it
+followed q instead, at fast the input still held XN1 partly on as VDDL fell
+and out rose again. The MIM's top plate is on VDDL, since with it on hold
+the kit's plate resistance left ngspice crawling at 30 ps steps. In the
+lshift bench out falls 4.9 us after VDDL leaves its range at typical,
+5.8 us at slow and 4.0 us at fast, and the static current per shifter is
+0.48 pA, 0.05 pA and 43 pA. Collapses of 100 us to 1 s, run outside the
+bench, all left out low at slow and fast.
+
+17 Time step too small at node vdd
+==================================
+
+The idd and testpath decks ran with backward Euler and a 0.01 fC charge
+tolerance because ngspice stopped with a time step too small at node vdd.
+The top bench shows 100 uA spikes in the supply current at level-shifter
+edges, which looked like latch contention. It is not: the spikes are the
+output inverter charging its 20 fF load and the 25 fF power-up capacitor,
+with some shoot-through while q rises, and the stops fall where no node is
+switching (in idd during the supply ramp between about 0.3 and 2 V, in
+testpath at a select breakpoint before any node moves). Replacing the four
+level shifters by resistors still stopped the idd deck. What set the rate
+was the deck's own 10 us step cap: over 243 runs with ramps of 60 to
+140 us at three corners, the project's options stopped 86 times with a
+10 us cap and never with a 1 us cap.
+
+Fix: the idd deck caps its step at 1 us and runs on the project's options
+alone. The testpath deck keeps its two options: without them one of 66
+runs (mismatch sample 2 at 3.3 V) still stopped at the 4.2 ms select
+breakpoint, which either option alone cures and a 0.5 us cap does not.
+
+18 Wiring capacitance of VBP and the loop node
+==============================================
+
+While the core was drawn, the extracted core overshot where the schematic
+did not. With about 90 fF from VBP to ground, VO reached 1.54 V on a 1 us
+supply ramp against its 1.3 V ceiling; in the schematic 30 fF gives 0.89 V
+and 90 fF 1.46 V, because a VBP held low by ground capacitance turns every
+PMOS of stage 1 on as the supply rises. About 30 fF from the loop node to
+ground likewise gave 1.22 V after a supply dip, against 0.89 V with 6 fF.
+The MIM capacitor XCC had its bottom plate, with its capacitance to the
+substrate, on the pass gate.
+
+Fix: VBP and the loop node run between VDD tracks in the layout, so most of
+their wiring capacitance is to VDD, and XCC's top plate is on the loop node
+with its bottom plate on VDD. The extracted core then meets every core row
+at the three corners, with a phase margin of 64.5 to 65.8 degrees (73 to 74
+on the schematic) and a start-up of 3.30 ms at slow on a 1 us ramp (2.14 ms
+on the schematic).
+
+19 Supply rejection read in the zero-current state
+==================================================
+
+After the arrays were re-united, the psrr bench at typical, 0 C gave
+25.5 dB at 100 Hz on the schematic and on the extraction. Its operating
+point did not converge, ngspice fell back to a transient operating point,
+and that settled in the zero-current state with VO at 0.03 V. The bench's
+conduction guard passed it, because the armed kick draws 16.7 nA there. A
+transient from that state recovers to VO at 0.79 V in 20 ms, so the circuit
+starts, and changes with no DC effect flipped which state the solver found.
+
+Fix: the DC iteration limit is raised to 1000 (itl1) in both
+configurations, and the psrr, noise and stage1_loop benches also require VO
+to stand 0.2 V clear of VREF before they print. With it, psrr is met at
+every corner on the schematic and on the extraction.

@@ -165,7 +165,21 @@ tests in tests/ctrl/tb_ctrl_frame.sv.
 R13 A gate left closed when VDDL collapses
 ------------------------------------------
 
-R13_TEXT
+Failing case (moderate): a level shifter whose output was high held it if
+VDDL then collapsed, since its latch runs on VDD, so a mux gate stayed
+closed until VDDL returned and RST_N reset the controller, or VDD was
+cycled.
+
+Fix: the fall of VDDL is coupled through a 54 fF MIM onto a hold node that
+turns on a PMOS lifting q_b, and the power-up keeper then pulls q low, so
+out falls and out_b rises. The path acts on the edge and draws no static
+current from VDD. A restore device recharges the hold node once out_b is
+high.
+
+Covered by: the lshift bench, which collapses VDDL with the input high and
+counts in lshift.failures an output that does not fall within 10 us or
+rises again before VDDL returns, at every corner (row lshift_function) and
+at every crossing.
 
 R14 Figures the review table did not print
 ------------------------------------------
@@ -188,7 +202,18 @@ vref_test_excursion in the signoff run. None is bound.
 R15 Simulator options at level-shifter edges
 --------------------------------------------
 
-R15_TEXT
+Failing case (moderate): the testpath and idd decks ran with backward Euler
+and a 0.01 fC charge tolerance to get past a time step too small at node
+vdd, blamed on the level shifters' latch contention, where the top bench
+shows 100 uA spikes in the supply current.
+
+Fix: the cause is the simulator's step control, not the latch (design
+notes, note 17). The idd deck caps its step at 1 us and runs on the
+project's options. The testpath deck keeps its two options, because one
+run in 66 still stops at a select breakpoint without them.
+
+Covered by: the idd and testpath benches in the signoff run at every corner
+and over the mismatch samples, and ``make crossings``.
 
 5 Reading of the layout plan
 ============================
@@ -223,8 +248,10 @@ Fix: the planted fault that ties stage 2 to VDD changes the layout script
 and the matching schematic line together, and is built with
 ``make gds``.
 
-Covered by: the [[fault]] entry stage2_on_vdd_layout, once the drawn core
-is signed off; until then the schematic fault stage2_on_vdd stands.
+Covered by: the [[fault]] entries for tests/faults/stage2_on_vdd_layout.patch
+in both configurations (line_sensitivity and core_line_sensitivity must
+fail on the extraction). The earlier patch that edited only the schematic
+is removed.
 
 R18 End dummies that carry current
 ----------------------------------
