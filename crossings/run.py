@@ -177,13 +177,16 @@ def main():
     old = json.loads(results_path.read_text()) if results_path.exists() else []
     keep = {(entry["crossing"], entry["command"]): entry for entry in old}
 
+    # Each run is kept as it ends, so a stopped sweep loses only its open runs.
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for result in pool.map(lambda run: run_one(*run), runs):
+        futures = [pool.submit(run_one, *run) for run in runs]
+        for future in concurrent.futures.as_completed(futures):
+            result = future.result()
             keep[(result["crossing"], result["command"])] = result
+            results_path.write_text(json.dumps(list(keep.values()), indent=1))
             print(f"{result['crossing']:12} {result['bench']:12} status {result['status']}",
                   flush=True)
     results = list(keep.values())
-    results_path.write_text(json.dumps(results, indent=1))
 
     limits = load_limits([ROOT / path for path in LIMITS])
     for figure in PRINTED:

@@ -74,7 +74,10 @@ Two commands do the set-up:
 | Command | Does |
 |---|---|
 | `make` | Builds the controller and simulates the whole circuit at typical, then prints VREF, VO and the main supply current |
-| `make test` | What CI runs: the controller's Icarus tests, the tests of the project's own measurements, and `signoff run signoff/fagra.toml`, whole |
+| `make test` | What CI runs: the controller's Icarus tests and co-simulation, the tests of the project's own measurements and layout rule check, the rule check on the drawn core, then `signoff run signoff/fagra.toml` and `signoff run signoff/core.toml`, whole |
+| `make gds` | Draws the core, build/gds/fagra_core.gds, from layout/fagra_core.py |
+| `make rules` | The project's LU.b and wide-metal spacing check on the drawn core |
+| `make crossings` | Outside CI: the benches at twelve crossings of process, supply, temperature and passives, rewriting doc/crossings_table.rst |
 
 The project needs these tools on the machine, as `.ci/run` checks:
 
@@ -82,13 +85,16 @@ The project needs these tools on the machine, as `.ci/run` checks:
 |---|---|
 | ngspice 45 with its d_cosim library | every bench, and the controller co-simulated in the top bench |
 | Icarus Verilog 13 | the controller image and its tests |
+| KLayout's Python module in `$PYTHON_EXE` | the core layout script and the layout rule check |
+| Magic and Netgen | LVS and extraction, run by `signoff` |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and the sg13g2_buf_1 standard cell |
 | `signoff` | the project's sign-off command |
 
 `signoff` is the project's sign-off. It runs every bench at the typical,
 slow and fast corners and over the mismatch samples, and holds each figure to
-the specification's locked limits in signoff/fagra.limits.toml, which is an
-unchanged copy. Its last line gives the verdict, and only SIGNOFF PASS is
+the specification's locked limits in signoff/fagra.limits.toml and
+signoff/core.limits.toml, which are unchanged copies. On the drawn core it
+also runs the kit's DRC, LVS and extraction. Its last line gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which CI prints.
 
@@ -99,12 +105,15 @@ signoff/pending, which CI prints.
 | cells/ | One hand-written SPICE subcircuit a file |
 | benches/ | Plain ngspice decks, one a figure, and their measurement fragments in benches/lib/ |
 | rtl/ | The controller, fagra_ctrl.sv |
+| layout/ | The core's layout script, its picture and the project's layout rule check |
+| crossings/ | The crossings configuration and the script that runs it and writes its table |
 | signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review, design notes and the stage-2 sizing note |
+| doc/ | Datasheet, design review, design notes, the stage-2 sizing note and the crossings table |
 | tests/ | Controller tests, tests of the measurement fragments (inputs in tests/cases/) and planted faults |
 
 ## 4 Not built yet
 
 The real-number model, the controller's self-checking bench and OpenROAD
-flow, the drawn core and its extraction, and three of the four planted faults
-are not built. Each stands in signoff/pending with the rows that wait on it.
+flow, and the planted faults of the model and the logic are not built. Each
+stands in signoff/pending with the rows that wait on it, which is why the
+verdict of signoff/fagra.toml is SIGNOFF OPEN.
