@@ -322,8 +322,9 @@ substrate, on the pass gate.
 
 Fix: VBP and the loop node run between VDD tracks in the layout, so most of
 their wiring capacitance is to VDD, and XCC's top plate is on the loop node
-with its bottom plate on VDD. The extracted core then meets every core row
-at the three corners, with a phase margin of 64.5 to 65.8 degrees (73 to 74
+with its bottom plate on VDD. In runs of the line, headroom, startup,
+stage1_loop, tc, restart and psrr benches on the extracted core, every row
+is then met at the three corners, with a phase margin of 64.5 to 65.8 degrees (73 to 74
 on the schematic) and a start-up of 3.30 ms at slow on a 1 us ramp (2.14 ms
 on the schematic).
 
@@ -342,3 +343,18 @@ Fix: the DC iteration limit is raised to 1000 (itl1) in both
 configurations, and the psrr, noise and stage1_loop benches also require VO
 to stand 0.2 V clear of VREF before they print. With it, psrr is met at
 every corner on the schematic and on the extraction.
+
+20 VO ripple with the extracted core
+====================================
+
+With the extracted core in signoff/fagra.toml, the whole signoff run
+(.ci/run on a clean clone) counted one failure in the top bench at every
+corner: VO moved 1.02% at typical, 1.24% at slow and 1.25% at fast from its
+test-off value under the 1 MHz ripple, against the bench's own 1%, while
+VREF held well within its bound. It is the mechanism of note 13, which the
+extraction's 1.6 pF of wiring makes worse than the schematic, where the same
+bench passed at the three corners.
+
+No fix is in yet. The whole-circuit benches hold the core's schematic, the
+core's rows on the extraction are those of signoff/core.toml, and the case
+stands in signoff/pending.

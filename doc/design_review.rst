@@ -140,8 +140,8 @@ is in every supply-current figure.
 Covered by: own rows startup_slow_ramp (ramps of 100 ms and 1 s, every
 corner), restart_slow_return (a 1 s dip to 0.8 V with a 1 s return) and
 startup_mismatch (1 us and 1 s ramps, 30 samples at typical), in the
-signoff run, and the startup and restart benches at every crossing
-(``make crossings``).
+signoff run, and the startup and restart benches in ``make crossings``
+(doc/crossings.rst).
 
 R12 VO above its ceiling in test mode
 -------------------------------------
@@ -178,8 +178,7 @@ high.
 
 Covered by: the lshift bench, which collapses VDDL with the input high and
 counts in lshift.failures an output that does not fall within 10 us or
-rises again before VDDL returns, at every corner (row lshift_function) and
-at every crossing.
+rises again before VDDL returns, at every corner (row lshift_function).
 
 R14 Figures the review table did not print
 ------------------------------------------
@@ -233,8 +232,8 @@ could be neither simulated nor compared.
 Fix: cells/fagra_core.spice includes its three sub-blocks, which serves both
 configurations.
 
-Covered by: ``signoff run signoff/core.toml`` (LVS and the core_line bench)
-and every core bench of the signoff run.
+Covered by: ``signoff run signoff/core.toml`` (LVS and the core_line bench
+on the extraction) and every core bench of signoff/fagra.toml.
 
 R17 Circuit faults that no longer reach the run
 -----------------------------------------------
