@@ -8,7 +8,7 @@ CONFIG := signoff/fagra.toml
 include tests/ctrl/ctrl.mk
 include layout/layout.mk
 
-.PHONY: all sim build test test-own signoff results crossings rules clean
+.PHONY: all sim build test test-own signoff results crossings top-mismatch rules clean
 
 # -----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -53,6 +53,10 @@ test: test-own signoff
 # bench at the twelve crossings; rewrites doc/crossings_table.rst
 crossings: build
 	python3 crossings/run.py --jobs $(or $(JOBS),8)
+
+# The whole circuit over ten fixed-seed mismatch samples at typical
+top-mismatch: build
+	set -o pipefail; signoff sim $(CONFIG) top --corner typ --samples 10 --out build/top_mismatch | tee build/top_mismatch.log
 
 # Latch-up and wide-metal spacing on the drawn core
 rules: gds

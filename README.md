@@ -77,6 +77,7 @@ Two commands do the set-up:
 | `make test` | What CI runs: the controller's Icarus tests and co-simulation, the tests of the project's own measurements and layout rule check, the rule check on the drawn core, then `signoff run signoff/fagra.toml` and `signoff run signoff/core.toml`, whole |
 | `make gds` | Draws the core, build/gds/fagra_core.gds, from layout/fagra_core.py |
 | `make rules` | The project's LU.b and wide-metal spacing check on the drawn core |
+| `make top-mismatch` | Outside CI: the top bench over ten fixed-seed mismatch samples at typical |
 | `make crossings` | Outside CI: the benches at twelve crossings of process, supply, temperature and passives, rewriting doc/crossings_table.rst |
 
 The project needs these tools on the machine, as `.ci/run` checks:
