@@ -358,3 +358,15 @@ bench passed at the three corners.
 No fix is in yet. The whole-circuit benches hold the core's schematic, the
 core's rows on the extraction are those of signoff/core.toml, and the case
 stands in signoff/pending.
+
+21 Follower bench operating point at typical, 2.5 V
+===================================================
+
+With the core's schematic re-united and the mux's park reservoir and VREF
+limiter in place, the follower bench's operating point at typical, 2.5 V
+failed gmin and source stepping, and ngspice's transient fallback found the
+core's zero-current state (VO 0.1 V), so no phase margin was printed. Nodesets
+on the reservoir, the limiter and fin did not help, nor did an iteration
+limit of 100 or 5000. A gmin of 1e-15 S in the follower deck did: the margin
+is 86.1 degrees at typical, 88.4 at slow and 86.6 at fast at 2.5 V
+(``signoff sim signoff/fagra.toml follower``).
