@@ -44,13 +44,9 @@ def read_table(path):
 
 
 def source(status):
-    """The netlist behind a status; signoff reads a configuration of kind
-    models as "on the schematic", though its benches hold the drawn core
-    from its extraction."""
-    if "model" in status:
-        return "model"
-    if "schematic" in status or "extracted layout" in status:
-        return "extracted core, schematic test path"
+    for netlist in ("schematic", "extracted layout", "model"):
+        if netlist in status:
+            return netlist
     return "none"
 
 
@@ -79,9 +75,9 @@ def build_rows(table):
 
 def markdown(rows, stamp):
     lines = [f"The table below gives every row of the whole signoff run of {stamp} (this run).",
-             "Every bench holds the drawn core from its extraction, capacitance only, and the follower,",
-             "mux and level shifters as schematics; signoff's status reads \"on the schematic\" for this",
-             "configuration of kind models. Rows not yet measured are marked so.",
+             "Its figures come from the schematic: the core's schematic holds no estimated wire loads",
+             "since the core is drawn, and its extraction is signed off by signoff/core.toml (below).",
+             "Rows not yet measured are marked so.",
              "",
              "| Row | Limit | Worst | Where | Status | Source |",
              "|---|---|---|---|---|---|"]
@@ -97,8 +93,7 @@ def rst(rows, stamp):
     widths = [max(len(titles[i]), *(len(row[key]) for row in rows)) for i, key in enumerate(columns)]
     rule = "  ".join("=" * width for width in widths)
     lines = [f"The table below gives every row of the whole signoff run of {stamp}.",
-             "Every bench holds the drawn core from its extraction, capacitance only, and the",
-             "follower, mux and level shifters as schematics.", "", rule,
+             "Every figure comes from the schematic.", "", rule,
              "  ".join(title.ljust(width) for title, width in zip(titles, widths)).rstrip(), rule]
     for row in rows:
         lines.append("  ".join(row[key].ljust(width) for key, width in zip(columns, widths)).rstrip())
