@@ -88,10 +88,13 @@ foreach selection vref vo
   let input  = v(fin)
   let offset = (v(fout) - v(fin)) * 1000
   let error  = (v(pad) - v($selection)) * 1000
+  let vo_gap = v(vo) - v(vref)
   echo "follower $selection: supply current $&idd A, input $&input V, offset $&offset mV, pad error $&error mV"
 
-  if idd < 0.4e-9
-    echo "loop not conducting: supply current $&idd A"
+  * The follower's tail and an armed kick draw current in the core's
+  * zero-current state too, so VO must also stand clear of VREF.
+  if (idd < 0.4e-9) or (vo_gap < 0.2)
+    echo "loop not conducting: supply current $&idd A, VO - VREF $&vo_gap V"
     let failed = 1
   else
     * return ratio, voltage then current injection

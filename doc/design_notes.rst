@@ -3,9 +3,10 @@ Design notes: failures met and their fixes
 ===============================================================================
 
 Each note below records a design failure met while the first cut was built,
-with its cause and the fix that stands in the cells or benches now. All
-figures are from the schematic, from ngspice runs through ``signoff sim`` or
-from plain ngspice runs of the same decks; none is from an extracted layout.
+with its cause and the fix that stands in the cells or benches now. The
+figures of notes 1 to 21 are from the schematic, from ngspice runs through
+``signoff sim`` or from plain ngspice runs of the same decks. Note 22 also
+gives figures from the extracted core, and says which.
 
 1 Sense-device bias lost at the slow corner
 ===========================================
@@ -355,9 +356,7 @@ VREF held well within its bound. It is the mechanism of note 13, which the
 extraction's 1.6 pF of wiring makes worse than the schematic, where the same
 bench passed at the three corners.
 
-No fix is in yet. The whole-circuit benches hold the core's schematic, the
-core's rows on the extraction are those of signoff/core.toml, and the case
-stands in signoff/pending.
+Note 22 gives the cause and the fix.
 
 21 Follower bench operating point at typical, 2.5 V
 ===================================================
@@ -370,3 +369,62 @@ on the reservoir, the limiter and fin did not help, nor did an iteration
 limit of 100 or 5000. A gmin of 1e-15 S in the follower deck did: the margin
 is 86.1 degrees at typical, 88.4 at slow and 86.6 at fast at 2.5 V
 (``signoff sim signoff/fagra.toml follower``).
+The follower bench now also requires VO to stand 0.2 V clear of VREF at
+each operating point before it prints a margin, as psrr, noise and
+stage1_loop do, since the supply current alone does not tell the conducting
+state from the zero-current one (note 19).
+
+22 VO ripple with the extracted core: cause and fix
+===================================================
+
+Cause. Saving the core's inner nodes in plain ngspice runs of fagra_top (test
+mode off, started from its operating point, 40 us of the top bench's 1 MHz,
+100 mV ripple; extracted core) showed three paths from the supply edge to VO:
+
+- VBP lags the edge by its capacitance to ground over its whole capacitance:
+  12.2 mV after a 100 mV edge at fast on the extraction, 4.6 mV on the
+  schematic. Its Metal2 tracks run some 640 um, across the common-centroid
+  HV array, and had 31.7 fF to the substrate. Every PMOS mirror current
+  steps with the lag; XPG's step charges the gate-stack node vg, and VO
+  follows vg.
+- The loop node lags by its 22 fF to the substrate against the 1.35 pF of
+  XCC, and the pass current steps with it.
+- At 1.6 V, ff, 70 C, XPG keeps only 0.12 V from drain to source and is not
+  saturated: its current rises 8% for 100 mV more supply (a DC sweep of the
+  device alone). This is what note 13's crossing adds.
+
+Attempts, each VO's largest excursion from its test-off value in the same
+plain runs, at fast, typical and slow, then at ff, 70 C, 1.6 V:
+
+============================================================  ===========================  ==================================
+Change                                                        VO excursion (%)             Outcome
+============================================================  ===========================  ==================================
+None (extraction of the core as first drawn)                  1.23, 1.02, 1.18, 2.37
+Sense pair XS1 and XSN twice as wide, PMOS mirror units four  0.60, 0.60, 0.65, 0.79        Start-up at slow on a 1 us ramp
+times as wide, 0.2 pF on vg (schematic with 35 fF added to    (schematic)                  took 3.96 ms on the schematic, and
+VBP for its wiring)                                                                        the extraction did not start within
+                                                                                           6 ms: not taken
+Sense pair twice as wide, PMOS units three times as wide,     0.52, 0.51, 0.54, 0.73        Start-up at slow 5.76 ms on the
+0.3 pF on vg and 1.5 pF from VBP to VDD (as above)            (schematic)                  schematic: not taken
+N-well on VDD under the VBP and loop tracks and spines,       0.98, 0.87, 0.97, 2.09        Kick, VREF and vg took 2 to 10 fF
+tracks reordered so the shielded block comes first                                         from VDD: not taken
+N-well on VDD under the VBP and loop tracks and spines,       0.97, 0.84, 0.95, 2.08        Kept
+block kept on top
+The same with 0.1 pF from vg to VSS (XCG)                     0.85, 0.73, 0.82, 1.72        Kept: start-up at slow on a 1 us
+                                                                                           ramp 4.0 ms on the extraction,
+                                                                                           from 3.3 ms
+============================================================  ===========================  ==================================
+
+The shield halves VBP's capacitance to the substrate (31.7 to 15.9 fF) and
+takes the loop's from 22.4 to 12.6 fF, in the extraction of ``signoff run
+signoff/core.toml``. Moving the rest of those capacitances to VDD in the
+netlist gave 0.84, 0.73 and 0.81%, so the risers from the devices to the
+tracks, which no well can shield beside NMOS rows, are what is left. More
+capacitance on vg or VBP slows the start-up at slow, where the kick's
+nanoamps charge every node.
+
+Fix: the n-well shield in layout/fagra_core.py and XCG in stage 1. The
+whole-circuit configuration simulates the extracted core again. The
+crossing at ff, 70 C, 1.6 V stays above 1%, from XPG's drain voltage; the
+only change that cured it (the wider devices above) costs the start-up row.
+

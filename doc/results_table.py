@@ -29,6 +29,13 @@ def rows_by_about():
     return names
 
 
+def drawn_cells():
+    """Cells that the configuration simulates from their extracted layout."""
+    with open(ROOT / "signoff/fagra.benches.toml", "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return [cell["name"] for cell in cells if "layout" in cell]
+
+
 def read_table(path):
     lines = path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
@@ -50,8 +57,27 @@ def source(status):
     return "none"
 
 
+def source_of(status, drawn):
+    netlist = source(status)
+    if netlist == "none":
+        return "none: in signoff/pending"
+    # signoff words a run that mixes extracted and schematic cells as on the
+    # schematic; the configuration says which cells are extracted.
+    if netlist == "schematic" and drawn:
+        return f"extracted {', '.join(drawn)}, schematic of the rest, this run"
+    return f"{netlist}, this run"
+
+
+def sources_sentence(drawn):
+    if not drawn:
+        return ["Its figures come from the schematic."]
+    return [f"Its figures come from the extraction of the drawn {', '.join(drawn)} (capacitance only),",
+            "with the schematics of the other cells. signoff words such a run 'on the schematic'."]
+
+
 def build_rows(table):
     specs = rows_by_about()
+    drawn = drawn_cells()
     out = []
     for row in read_table(table):
         spec = specs.get(row["Row"])
@@ -65,8 +91,7 @@ def build_rows(table):
             "worst": f"{worst} {unit}".strip() if worst != "none" else "none",
             "where": row["Where"] or "none",
             "status": row["Status"],
-            "source": (f"{source(row['Status'])}, this run" if source(row["Status"]) != "none"
-                       else "none: in signoff/pending"),
+            "source": source_of(row["Status"], drawn),
         })
     if not out:
         sys.exit("results_table: the results table has no rows")
@@ -75,8 +100,7 @@ def build_rows(table):
 
 def markdown(rows, stamp):
     lines = [f"The table below gives every row of the whole signoff run of {stamp} (this run).",
-             "Its figures come from the schematic: the core's schematic holds no estimated wire loads",
-             "since the core is drawn, and its extraction is signed off by signoff/core.toml (below).",
+             *sources_sentence(drawn_cells()),
              "Rows not yet measured are marked so.",
              "",
              "| Row | Limit | Worst | Where | Status | Source |",
@@ -93,7 +117,7 @@ def rst(rows, stamp):
     widths = [max(len(titles[i]), *(len(row[key]) for row in rows)) for i, key in enumerate(columns)]
     rule = "  ".join("=" * width for width in widths)
     lines = [f"The table below gives every row of the whole signoff run of {stamp}.",
-             "Every figure comes from the schematic.", "", rule,
+             *sources_sentence(drawn_cells()), "", rule,
              "  ".join(title.ljust(width) for title, width in zip(titles, widths)).rstrip(), rule]
     for row in rows:
         lines.append("  ".join(row[key].ljust(width) for key, width in zip(columns, widths)).rstrip())

@@ -58,6 +58,10 @@ SPINE_ROOM   = 24     # spines left of the rows
 ROW_GAP      = 5.0
 WELL_MARGIN  = 1.0
 CAP_SPACE    = 8.0
+SHIELD_EDGE  = 0.40   # n-well beyond the shielded tracks
+SHIELD_LEFT  = 0.20   # n-well's left edge, under the first spines
+SHIELD_SPINE = 5.00   # right edge of the n-well under the vbp and loop spines
+SHIELD_TIE_X = 7.00   # n-well tie, left of the rows' tracks' taps
 PLATE_MARGIN = 0.60   # Metal5 plate beyond the MIM
 CAP_TRACKS   = 3.0    # first capacitor track above the plates
 CAP_PITCH    = 2.40   # capacitor tracks, room for the TopMetal1 pads
@@ -133,6 +137,7 @@ HV_PMOS = [
 CAPACITORS = [
     ("XCC",  30.0,      "loop_in", "vdd"),
     ("XCK",  10.0,      "vdd",     "trig"),
+    ("XCG",   8.0,      "vg",      "vss"),
 ]
 
 
@@ -155,7 +160,10 @@ def track_order(nets):
         block += [net, "vdd"]
 
     # The vdd tracks go on top, above a vss track, so that VO and VREF
-    # risers stop short of them and VSS metal stands between the two.
+    # risers stop short of them and VSS metal stands between the two. With
+    # the block first, the risers of the rest crossed under the vdd tracks
+    # and over their n-well (draw_shields): kick, VREF and vg took 2 to 10 fF
+    # each from VDD, and VO moved more under supply ripple than it does now.
     shield = [] if rest == ["vss"] else ["vss"]
     return rest + shield + block
 
@@ -180,6 +188,7 @@ class Core:
         self.tracks = defaultdict(list)
         self.rows = defaultdict(set)
         self.row_count = 0
+        self.shields = []
         self.origin_x = 0.0
 
     # -------------------------------------------------------------------------
@@ -280,6 +289,9 @@ class Core:
         """Metal1 risers up to Metal2 tracks above the row, one net each."""
         nets = track_order({net for *_, net, _ in risers})
         slots = [(net, track_base + index * TRACK_PITCH) for index, net in enumerate(nets)]
+        if set(nets) & set(FOLLOWERS):
+            block = [y for net, y in slots[nets.index("vdd"):]]
+            self.shield(block, block[0])
         track_of = {}
         for net, y in slots:
             track_of.setdefault(net, y)
@@ -327,8 +339,33 @@ class Core:
             taps.append((top_x, top_net))
             x += side + CAP_SPACE
 
+        followers = [track_of[net] for net in FOLLOWERS if net in track_of]
+        if followers:
+            self.shield(followers + [track_of["vdd"]], track_of["vdd"])
         self.add_tracks(list(track_of.items()), taps)
         return track_base + len(nets) * CAP_PITCH + ROW_GAP
+
+    # -------------------------------------------------------------------------
+    # N-well under the tracks that follow the supply
+    # -------------------------------------------------------------------------
+    # VBP and the loop nodes must follow a supply edge. Their tracks' capacitance
+    # to the substrate would hold them back: with it, a 100 mV edge left VBP
+    # 12 mV behind VDD and moved VO by over 1%. An n-well on VDD under those
+    # tracks and their spines turns that capacitance into capacitance to VDD.
+    def shield(self, ys, vdd_y):
+        self.shields.append((min(ys), max(ys) + TRACK, vdd_y))
+
+    def draw_shields(self):
+        tie = self.pcell("ntap1", w=f"{TAP_WIDTH}u", l=f"{TAP_WIDTH}u")
+        for low, high, vdd_y in self.shields:
+            right = max(r for net, tracks in self.tracks.items() for y, _, r in tracks if low <= y < high)
+            self.box(NWELL, SHIELD_LEFT, low - SHIELD_EDGE, right + 0.3 + SHIELD_EDGE, high + SHIELD_EDGE)
+            centre = vdd_y + TRACK / 2
+            self.place(tie, SHIELD_TIE_X, centre - TAP_WIDTH / 2)
+            self.via(VIA1, SHIELD_TIE_X + TAP_WIDTH / 2, centre)
+        low = min(low for low, _, _ in self.shields)
+        high = max(high for _, high, _ in self.shields)
+        self.box(NWELL, SHIELD_LEFT, low - SHIELD_EDGE, SHIELD_SPINE, high + SHIELD_EDGE)
 
     # -------------------------------------------------------------------------
     # Metal2 tracks and Metal3 spines
@@ -378,6 +415,7 @@ def draw(path):
     if 1.0 + len(spines) * SPINE_PITCH > core.origin_x:
         raise SystemExit("the spines run into the arrays")
     core.draw_tracks(spines)
+    core.draw_shields()
 
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     core.layout.write(path)
