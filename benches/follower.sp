@@ -57,12 +57,10 @@ iprobe 0     inn  dc 0 ac 0
 
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 
-* The mux's park reservoir and VREF limiter start near their own levels, and
-* a gmin of 1e-15 S: with the default, the operating point at typical,
-* 2.5 V failed and ngspice's transient fallback found the core's
-* zero-current state.
+* The mux's park reservoir and VREF limiter start near their own levels. The
+* gmin of 1e-15 S that this operating point needs at typical, 2.5 V is in the
+* project's simulator options.
 .nodeset v(xmux.res)=0.8 v(xmux.vlim)=0.4 v(fin)=0.4
-.option gmin=1e-15
 
 .control
 set num_threads=1

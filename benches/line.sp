@@ -21,8 +21,6 @@ xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 * conducting state and check the supply current at every point.
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 
-.param idd_min = 0.4n
-
 .control
 set num_threads=1
 dc vdd 1.6 3.3 0.05
@@ -31,9 +29,11 @@ dc vdd 1.6 3.3 0.05
 let idd = -i(vdd)
 print idd
 
-* conduction check
+* conduction check: the supply current and, since an armed kick draws
+* nanoamps in the zero-current state, VO clear of VREF at every point
 let idd_low = vecmin(idd)
-if idd_low > 0.4e-9
+let gap_low = vecmin(v(vo) - v(vref))
+if (idd_low > 0.4e-9) and (gap_low > 0.2)
   let box_wave = v(vref)
   let box_span = 1.7
   .include $ROOT/benches/lib/box_spread.spi
@@ -42,7 +42,7 @@ if idd_low > 0.4e-9
     echo "ls_pct_per_v = $&ls"
   end
 else
-  echo "loop not conducting: lowest supply current $&idd_low A"
+  echo "loop not conducting: lowest supply current $&idd_low A, lowest VO - VREF $&gap_low V"
 end
 .endc
 .end

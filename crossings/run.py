@@ -126,6 +126,44 @@ def parse_figures(text, bench, corner):
         figures[match.group(1)] = (low, high)
     return figures
 
+# signoff sim prints at most so many figures on its line and ends it with
+# "and N more"; the rest are in the decks' own logs, as "name = value" lines.
+TRUNCATED = re.compile(r" and \d+ more$")
+LOG_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def truncated(text, bench, corner):
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: .*$")
+    return any(pattern.match(line) and TRUNCATED.search(line) for line in text.splitlines())
+
+
+def log_figures(folder):
+    """Figures printed as 'name = value' lines in the run.log of every run
+    under FOLDER, each as (lowest, highest); None if there is no log or a
+    value is garbled."""
+    logs = sorted(Path(folder).glob("*/run.log"))
+    if not logs:
+        return None
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = LOG_FIGURE.match(line.strip())
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                return None
+            low, high = figures.get(match.group(1), (value, value))
+            figures[match.group(1)] = (min(low, value), max(high, value))
+    return figures or None
+
+
+def figures_of(text, bench, corner, out):
+    if truncated(text, bench, corner):
+        return log_figures(ROOT / out / "spec" / bench)
+    return parse_figures(text, bench, corner)
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -145,15 +183,31 @@ def command_for(corner, bench, params):
 def run_one(corner, bench, params):
     command = command_for(corner, bench, params)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    figures = parse_figures(done.stdout, bench, corner["name"])
+    out = command[command.index("--out") + 1]
+    figures = figures_of(done.stdout, bench, corner["name"], out)
     return {
         "crossing": corner["name"],
         "bench":    bench,
         "command":  " ".join(command[:command.index("--out")] + command[command.index("-j") + 2:]),
+        "out":      out,
         "status":   done.returncode,
         "figures":  figures,
         "output":   done.stdout[-2000:] + done.stderr[-1000:],
     }
+
+
+def out_of(corner, entry):
+    """Output folder of a kept run, from the command that made it."""
+    if corner is None:
+        return None
+    for bench, params in RUNS:
+        if bench != entry["bench"]:
+            continue
+        command = command_for(corner, bench, params)
+        shown = " ".join(command[:command.index("--out")] + command[command.index("-j") + 2:])
+        if shown == entry["command"]:
+            return command[command.index("--out") + 1]
+    return None
 
 
 def main():
@@ -163,6 +217,8 @@ def main():
     parser.add_argument("--bench", nargs="*", help="bench names")
     parser.add_argument("--table", default="doc/crossings_table.rst")
     parser.add_argument("--results", default="build/crossings/results.json")
+    parser.add_argument("--reread", action="store_true",
+                        help="run nothing; read the kept runs' figures again from their output and logs")
     args = parser.parse_args()
 
     with open(ROOT / CONFIG, "rb") as handle:
@@ -176,6 +232,16 @@ def main():
     results_path.parent.mkdir(parents=True, exist_ok=True)
     old = json.loads(results_path.read_text()) if results_path.exists() else []
     keep = {(entry["crossing"], entry["command"]): entry for entry in old}
+
+    if args.reread:
+        by_name = {corner["name"]: corner for corner in corners}
+        for entry in keep.values():
+            out = entry.get("out") or out_of(by_name.get(entry["crossing"]), entry)
+            if out is not None:
+                entry["out"] = out
+                entry["figures"] = figures_of(entry["output"], entry["bench"], entry["crossing"], out)
+        results_path.write_text(json.dumps(list(keep.values()), indent=1))
+        runs = []
 
     # Each run is kept as it ends, so a stopped sweep loses only its open runs.
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:

@@ -8,8 +8,20 @@ from collections import defaultdict
 KIT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api", "source", "python")]
 
+import atexit
+import shutil
+import tempfile
+
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+# The kit's PCell library writes a preprocessed module under a fixed name in
+# the temporary folder and removes it after loading, so two builds at once
+# (the layout faults run in parallel) remove each other's file. Each build
+# loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="fagra_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # -----------------------------------------------------------------------------
 # Kit layers (GDS layer, datatype)
@@ -134,10 +146,12 @@ HV_PMOS = [
 ]
 
 # device   side (um)  top plate  bottom plate
+# Their tracks follow this order, so vg runs beside vss and trig beside vdd:
+# beside trig, which jumps with every supply edge, vg took 8.7 fF from it.
 CAPACITORS = [
-    ("XCC",  30.0,      "loop_in", "vdd"),
-    ("XCK",  10.0,      "vdd",     "trig"),
     ("XCG",   8.0,      "vg",      "vss"),
+    ("XCC",  30.0,      "loop_in", "vdd"),
+    ("XCK",  12.0,      "trig",    "vdd"),
 ]
 
 
@@ -148,6 +162,11 @@ def order(net):
 def track_order(nets):
     """Tracks of one row, bottom to top."""
     rest = sorted((set(nets) | {"vss"}) - set(FOLLOWERS) - {"vdd"}, key=order)
+    # The kick node jumps with every supply edge, so its track goes lowest,
+    # under a vss track and away from vg and VO.
+    if "trig" in rest:
+        rest.remove("trig")
+        rest.insert(0, "trig")
     followers = [net for net in FOLLOWERS if net in nets]
     if not followers and "vdd" not in nets:
         return rest

@@ -39,6 +39,36 @@ check("parse_two_lines", run.parse_figures(text + text, "startup", "ss_bcs"), No
 check("parse_empty", run.parse_figures("", "startup", "ss_bcs"), None)
 
 # -----------------------------------------------------------------------------
+# A line cut short by signoff, and the decks' own logs
+# -----------------------------------------------------------------------------
+long_line = "top ff_wcs: vdd_set=3.3, vref_v=0.39271 and 8 more\n"
+check("truncated_yes", run.truncated(long_line, "top", "ff_wcs"), True)
+check("truncated_no", run.truncated(text, "startup", "ss_bcs"), False)
+check("truncated_other_corner", run.truncated(long_line, "top", "ss_bcs"), False)
+check("parse_truncated_line", run.parse_figures(long_line, "top", "ff_wcs"), None)
+
+with tempfile.TemporaryDirectory() as folder:
+    logs = Path(folder) / "spec" / "top"
+    (logs / "a").mkdir(parents=True)
+    (logs / "b").mkdir(parents=True)
+    # the larger value first in one log and last in the other
+    (logs / "a" / "run.log").write_text("vo_max_v = 1.02\nfailures = 0\ntop: VO at most 1.02 V\n")
+    (logs / "b" / "run.log").write_text("vo_max_v = 0.98\nvo_dev = 7e-3 at= 6e-3\nfailures = 1\n")
+    check("log_figures_both", run.log_figures(logs),
+          {"vo_max_v": (0.98, 1.02), "failures": (0.0, 1.0)})
+    run.ROOT = Path(folder)
+    check("figures_of_truncated", run.figures_of(long_line, "top", "ff_wcs", ".")["vo_max_v"], (0.98, 1.02))
+    check("figures_of_whole_line", run.figures_of(text, "startup", "ss_bcs", "."),
+          {"idd": (4.2e-09, 4.2e-09), "start_ms": (2.2005, 2.2005)})
+    (logs / "b" / "run.log").write_text("vo_max_v = 0.9x\n")
+    check("log_figures_garbled", run.log_figures(logs), None)
+    check("log_figures_missing", run.log_figures(Path(folder) / "spec" / "line"), None)
+    (logs / "a" / "run.log").write_text("top: no figure\n")
+    (logs / "b" / "run.log").write_text("\n")
+    check("log_figures_empty", run.log_figures(logs), None)
+run.ROOT = Path(__file__).resolve().parents[2]
+
+# -----------------------------------------------------------------------------
 # Judging
 # -----------------------------------------------------------------------------
 check("worst_max", run.worst((1.0, 7.0), None, 5), 7.0)
