@@ -43,24 +43,32 @@ The table below gives every figure that a row of the signoff configurations
 bounds, with the specification's limit or the project's own, and the
 printed figures beside them. A run that gave no figures is a failure.
 
-The table holds the runs that finished in the last ``make crossings``
-before this table was committed: 24 runs, all of ss_0c_3v3 but its lshift
-and top runs, and the core benches of ff_70c_1v6, each with the extracted
-core, all passing. The sweep was stopped there, so the other runs of that
-sweep are not in the table and stand in signoff/pending as not run.
+The table holds the whole sweep of ``make crossings`` run on 2026-12-25 on
+commit 8f33f35 with the extracted core: 180 runs, 15 at each of the twelve
+crossings. Every core bench (stage1_loop, headroom, line, the five startup
+ramps and the three restart runs) met its rows at every crossing, and so did
+the follower and the test path. Five figures failed:
 
-Earlier sweeps, whose records are not kept, ran as follows. The core
-benches (stage1_loop, headroom, line, every startup ramp and the three
-restart runs) ran at all twelve crossings on the core's schematic with its
-estimated wire loads, before the arrays were re-united: 132 runs, where the
-restart bench stopped on a time step at ss_bcs (design notes, note 12) and
-passed at every crossing once mended. The follower, testpath, lshift and
-top benches ran at all twelve crossings on an earlier test path, while it
-was being changed, so their figures do not stand for the present design.
-In that sweep the top bench counted a failure at ff_70c_1v6, VO moving
-2.31% under the ripple (design notes, note 13), which stays in
-signoff/pending, and the lshift bench of the earlier level shifter did not
-finish at ss_0c_3v3.
+- The top bench at the three crossings of 70 C and 1.6 V counted one
+  failure each: VO moved 1.74% at ff_70c_1v6, 1.41% at fs_70c_1v6 and 1.19%
+  at sf_70c_1v6 from its test-off value under the supply ripple, against the
+  bench's own 1%, while VREF held within 0.07%. XPG has too little drain
+  voltage there (design notes, notes 13 and 22, with ten recorded attempts). The
+  case stands in signoff/pending as crossing_vo_ripple.
+- The level-shifter bench did not finish within signoff's 30 minutes at
+  ss_0c_3v3 and sf_0c_3v3. It stands in signoff/pending as
+  lshift_cold_3v3.
+
+The sweep before it, on the same layout with a smaller kick capacitor and
+the default gmin, failed at every operating-point bench at fs_0c_1v6 and at
+start-up at ss_bcs (5.65 ms); design notes, note 23, gives both and their
+fixes. Earlier sweeps ran on the schematic while the test path and the core
+were changing; their records are not kept.
+
+The top bench over ten fixed-seed mismatch samples at typical (the command
+of ``make top-mismatch`` with ``-j 2``, on commit 8f33f35) counted no failure in any sample: VO held
+within 0.72 to 0.75% of its test-off value under the ripple, VREF within
+0.028%, VO peaked at 0.934 V at most and stayed at least 0.408 V above VREF.
 
 
 .. include:: crossings_table.rst

@@ -428,3 +428,36 @@ whole-circuit configuration simulates the extracted core again. The
 crossing at ff, 70 C, 1.6 V stays above 1%, from XPG's drain voltage; the
 only change that cured it (the wider devices above) costs the start-up row.
 
+23 Crossings of the extracted core: operating point and a weak kick
+===================================================================
+
+The first ``make crossings`` with the extracted core in every bench (180 runs)
+found three faults besides the ripple of note 22.
+
+- At fs, 0 C, 1.6 V every core bench that starts from an operating point
+  (stage1_loop, headroom, line, startup, restart) found the core's
+  zero-current state after gmin and source stepping failed; the top bench,
+  which starts from a supply ramp, ran. The line bench then printed
+  57.6 %/V, because its guard checked only the supply current, which an
+  armed kick keeps above 0.4 nA. In plain ngspice runs of that deck, a gmin
+  of 1e-15 S (0.0137 %/V) or nodesets on every inner node of the core
+  (0.0136 %/V) each found the conducting state.
+  Fix: gmin of 1e-15 S in the simulator options of both configurations, in
+  place of the follower deck's own, and the line and core_line benches
+  require VO at least 0.2 V above VREF at every point, as the other core
+  benches do.
+- At ss, 1.6 V, 0 C with bcs passives, start-up took 5.65 ms on a 1 us and a
+  100 us ramp. The kick capacitor is 10% smaller there, and its bottom plate
+  sat on trig, so trig took only 1.1 V of the supply's rise and the kick
+  switches passed little. Fix: XCK has its top plate on trig and is 12 um
+  square (0.22 pF). In plain ngspice runs of the startup deck on the
+  extraction, start-up at ss_bcs went from 5.68 to 3.45 ms, at slow from 3.99
+  to 3.11 ms, and VO's peak at fast from 1.03 to 1.06 V, under its 1.3 V
+  ceiling.
+- The trig track ran beside vg in the HV NMOS row: 7.1 fF that carried every
+  supply edge into vg. Trig's tracks now go lowest in each row, under a vss
+  track (4.8 fF left, through the risers).
+
+The level-shifter bench did not finish in 30 minutes at ss, 0 C, 3.3 V and
+sf, 0 C, 3.3 V (signoff's time-out); that case is open in signoff/pending.
+
