@@ -14,7 +14,7 @@ xdut  vdd 0 vss2 vo vref vbp loop loop  fagra_core
 cload vref  0  2p
 
 * The loop has a zero-current solution, so start the solver near the
-* conducting state and check the supply current at every point.
+* conducting state and check the supply current and VO at every point.
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 
 .control

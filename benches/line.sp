@@ -18,7 +18,7 @@ cload vref  0  2p
 xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
 * The loop has a zero-current solution, so start the solver near the
-* conducting state and check the supply current at every point.
+* conducting state and check the supply current and VO at every point.
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 
 .control

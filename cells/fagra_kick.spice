@@ -8,7 +8,7 @@
 * -----------------------------------------------------------------------------
 * The top plate is on trig, so the bottom plate's capacitance to the
 * substrate sits on vdd and does not divide the supply rise that trig takes.
-XCK  trig  vdd   cap_cmim w=12u l=12u                         $ 0.22 pF couples the supply rise: the kick starts ss, 0 C, bcs in 3 ms
+XCK  trig  vdd   cap_cmim w=12u l=12u                         $ 0.22 pF couples the supply rise: start-up in 3.4 ms at ss, 0 C, bcs
 XMK1 vdd   trig  k1    vss  sg13_hv_nmos w=0.3u  l=10u        $ switch, stacked so a partly raised trig passes little
 XMK2 k1    trig  k2    vss  sg13_hv_nmos w=0.3u  l=10u
 XMK3 k2    trig  k3    vss  sg13_hv_nmos w=0.3u  l=10u

@@ -196,20 +196,6 @@ def run_one(corner, bench, params):
     }
 
 
-def out_of(corner, entry):
-    """Output folder of a kept run, from the command that made it."""
-    if corner is None:
-        return None
-    for bench, params in RUNS:
-        if bench != entry["bench"]:
-            continue
-        command = command_for(corner, bench, params)
-        shown = " ".join(command[:command.index("--out")] + command[command.index("-j") + 2:])
-        if shown == entry["command"]:
-            return command[command.index("--out") + 1]
-    return None
-
-
 def main():
     parser = argparse.ArgumentParser(description="Benches at the corner crossings")
     parser.add_argument("--jobs", type=int, default=8)
@@ -234,12 +220,9 @@ def main():
     keep = {(entry["crossing"], entry["command"]): entry for entry in old}
 
     if args.reread:
-        by_name = {corner["name"]: corner for corner in corners}
         for entry in keep.values():
-            out = entry.get("out") or out_of(by_name.get(entry["crossing"]), entry)
-            if out is not None:
-                entry["out"] = out
-                entry["figures"] = figures_of(entry["output"], entry["bench"], entry["crossing"], out)
+            if "out" in entry:
+                entry["figures"] = figures_of(entry["output"], entry["bench"], entry["crossing"], entry["out"])
         results_path.write_text(json.dumps(list(keep.values()), indent=1))
         runs = []
 
