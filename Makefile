@@ -7,8 +7,10 @@ CONFIG := signoff/fagra.toml
 
 include tests/ctrl/ctrl.mk
 include layout/layout.mk
+include flow/flow.mk
+include model/model.mk
 
-.PHONY: all sim build test test-own signoff results crossings top-mismatch rules clean
+.PHONY: all sim build test test-own signoff results plots crossings top-mismatch rules clean
 
 # -----------------------------------------------------------------------------
 # Whole circuit at typical
@@ -40,9 +42,12 @@ signoff: build
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 
-# README and datasheet tables from the last whole run
+# README results and datasheet characteristics from one whole run: RUN names
+# it, SPEC is its spec folder
+SPEC ?= build/signoff/fagra/spec
 results:
-	python3 doc/results_table.py "$(RUN)"
+	python3 doc/results_table.py "$(RUN)" $(SPEC)/table.md
+	python3 doc/characteristics.py "$(RUN)" $(SPEC)/values.csv
 
 test: test-own signoff
 
@@ -57,6 +62,11 @@ crossings: build
 # The whole circuit over ten fixed-seed mismatch samples at typical
 top-mismatch: build
 	set -o pipefail; signoff sim $(CONFIG) top --corner typ --samples 10 --out build/top_mismatch | tee build/top_mismatch.log
+
+# Datasheet curves from the records of the whole run in SPEC
+plots:
+	test -x build/plotenv/bin/python || { python3 -m venv build/plotenv && build/plotenv/bin/pip install -q matplotlib; }
+	build/plotenv/bin/python doc/plots.py $(SPEC)
 
 # Latch-up and wide-metal spacing on the drawn core
 rules: gds

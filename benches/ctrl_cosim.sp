@@ -19,21 +19,23 @@ vvddl  vddl    0  {vddl}
 vtck   tck_src 0  pulse(0 {vddl} {tck_half} {edge} {edge} {tck_half - edge} {2 * tck_half})
 vrst   rst_src 0  pwl(0 0  12u 0  12.005u {vddl})
 
-* TM moves while TCK is low: frames on rising edges 3 to 21 (key F4A7,
-* select 01), 50 to 68 (key F4A7, select 10) and 95 to 113 (key F5A7, select 01)
+* TM moves while TCK is low: frames with their stop bits on rising edges 3
+* to 22 (key F4A7, select 01), 50 to 69 (key F4A7, select 10) and 95 to 114
+* (key F5A7, select 01)
 vtm    tm_src  0  pwl(
 + 0u 0  30u 0  30.005u {vddl}  80u {vddl}  80.005u 0  90u 0
 + 90.005u {vddl}  100u {vddl}  100.005u 0  120u 0  120.005u {vddl}  130u {vddl}
 + 130.005u 0  140u 0  140.005u {vddl}  150u {vddl}  150.005u 0  170u 0
-+ 170.005u {vddl}  200u {vddl}  200.005u 0  210u 0  210.005u {vddl}  220u {vddl}
-+ 220.005u 0  500u 0  500.005u {vddl}  550u {vddl}  550.005u 0  560u 0
++ 170.005u {vddl}  200u {vddl}  200.005u 0  210u 0  210.005u {vddl}  230u {vddl}
++ 230.005u 0  500u 0  500.005u {vddl}  550u {vddl}  550.005u 0  560u 0
 + 560.005u {vddl}  570u {vddl}  570.005u 0  590u 0  590.005u {vddl}  600u {vddl}
 + 600.005u 0  610u 0  610.005u {vddl}  620u {vddl}  620.005u 0  640u 0
-+ 640.005u {vddl}  680u {vddl}  680.005u 0  950u 0  950.005u {vddl}  1000u {vddl}
++ 640.005u {vddl}  680u {vddl}  680.005u 0  690u 0  690.005u {vddl}  700u {vddl}
++ 700.005u 0  950u 0  950.005u {vddl}  1000u {vddl}
 + 1000.005u 0  1010u 0  1010.005u {vddl}  1020u {vddl}  1020.005u 0  1030u 0
 + 1030.005u {vddl}  1050u {vddl}  1050.005u 0  1060u 0  1060.005u {vddl}  1070u {vddl}
 + 1070.005u 0  1090u 0  1090.005u {vddl}  1120u {vddl}  1120.005u 0  1130u 0
-+ 1130.005u {vddl}  1140u {vddl}  1140.005u 0 )
++ 1130.005u {vddl}  1150u {vddl}  1150.005u 0 )
 
 rtck   tck_src tck    1k
 rrst   rst_src rst_n  1k
@@ -73,9 +75,9 @@ tran 50n 1.2m
 * Rising TCK edge k sits at tck_half + 2 k tck_half
 let tck_period = 10u
 let tck_first  = 5u
-let frame_1    = 21
-let frame_2    = 68
-let frame_3    = 113
+let frame_1    = 22
+let frame_2    = 69
+let frame_3    = 114
 let slack      = 0.05
 let failures   = 0
 

@@ -25,6 +25,9 @@ xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 set num_threads=1
 dc vdd 1.6 3.3 0.05
 
+* record for the datasheet's curves
+wrdata vref_vdd.txt v(vref) v(vo)
+
 * supply current at each point
 let idd = -i(vdd)
 print idd

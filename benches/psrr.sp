@@ -40,6 +40,9 @@ set vo_gap_op = "$&vo_gap"
 * -----------------------------------------------------------------------------
 ac dec 10 1 1meg
 
+* record for the datasheet's curves
+wrdata psrr.txt vdb(vref)
+
 * A failed meas keeps the value set before it, so a positive gain means no figure.
 let gain_100hz = 1
 let gain_10khz = 1

@@ -23,6 +23,9 @@ xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 set num_threads=1
 dc temp 0 70 2
 
+* record for the datasheet's curves
+wrdata vref_temp.txt v(vref)
+
 * supply current at each point
 let idd = -i(vdd)
 print idd

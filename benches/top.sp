@@ -70,6 +70,9 @@ set num_threads=1
 * The co-simulated controller runs once per deck, so the whole bench is one
 * transient and its test-off reference is taken from the record itself.
 tran 200n 12m
+
+* record for the datasheet's curves
+wrdata frames.txt v(vdd) v(xtop.vo) v(vref) v(pad)
 let failures = 0
 meas tran vdd_set find v(src) at=5m
 let high = 0.5 * vdd_set
@@ -158,8 +161,8 @@ if max(both_inputs, both_pad) > high * high
 end
 
 * selections through the follower, only where the test path is specified
-meas tran pad_vo   find v(pad) at=9.39m
-meas tran pad_vref find v(pad) at=11.34m
+meas tran pad_vo   find v(pad) at=9.40m
+meas tran pad_vref find v(pad) at=11.35m
 meas tran pad_gnd  find v(pad) at=11.95m
 meas tran sel_vo   find v(xtop.h_vo)   at=8.5m
 meas tran sel_vref find v(xtop.h_vref) at=10.5m
@@ -225,8 +228,8 @@ end
 let tail_ok         = 0
 let frame_vo_sink   = 1
 let frame_vref_sink = 1
-meas tran frame_vo_sink   avg i(vsrc) from=9.2m  to=9.39m
-meas tran frame_vref_sink avg i(vsrc) from=11.15m to=11.34m
+meas tran frame_vo_sink   avg i(vsrc) from=9.21m to=9.40m
+meas tran frame_vref_sink avg i(vsrc) from=11.16m to=11.35m
 if (frame_vo_sink ge 0) or (frame_vref_sink ge 0) or (record_ok eq 0)
   let failures = failures + 1
   echo "top: supply current in test mode not measured"

@@ -23,8 +23,8 @@ vtm tm_src 0 pwl(
 + 7.322005000e-03 0
 + 7.332000000e-03 0
 + 7.332005000e-03 {vddl}
-+ 7.342000000e-03 {vddl}
-+ 7.342005000e-03 0
++ 7.352000000e-03 {vddl}
++ 7.352005000e-03 0
 + 7.502000000e-03 0
 + 7.502005000e-03 {vddl}
 + 7.552000000e-03 {vddl}
@@ -47,8 +47,8 @@ vtm tm_src 0 pwl(
 + 7.672005000e-03 0
 + 7.682000000e-03 0
 + 7.682005000e-03 {vddl}
-+ 7.692000000e-03 {vddl}
-+ 7.692005000e-03 0
++ 7.702000000e-03 {vddl}
++ 7.702005000e-03 0
 + 9.452000000e-03 0
 + 9.452005000e-03 {vddl}
 + 9.502000000e-03 {vddl}
@@ -69,6 +69,10 @@ vtm tm_src 0 pwl(
 + 9.592005000e-03 {vddl}
 + 9.632000000e-03 {vddl}
 + 9.632005000e-03 0
++ 9.642000000e-03 0
++ 9.642005000e-03 {vddl}
++ 9.652000000e-03 {vddl}
++ 9.652005000e-03 0
 + 1.140200000e-02 0
 + 1.140200500e-02 {vddl}
 + 1.145200000e-02 {vddl}
@@ -87,6 +91,6 @@ vtm tm_src 0 pwl(
 + 1.152200500e-02 0
 + 1.154200000e-02 0
 + 1.154200500e-02 {vddl}
-+ 1.159200000e-02 {vddl}
-+ 1.159200500e-02 0
++ 1.160200000e-02 {vddl}
++ 1.160200500e-02 0
 + )

@@ -22,7 +22,7 @@ FRAMES = (
 
 
 def frame_bits(key, select):
-    return [1] + [(key >> (15 - i)) & 1 for i in range(16)] + [(select >> 1) & 1, select & 1]
+    return [1] + [(key >> (15 - i)) & 1 for i in range(16)] + [(select >> 1) & 1, select & 1, 1]
 
 
 def main():

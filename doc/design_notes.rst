@@ -461,3 +461,19 @@ found three faults besides the ripple of note 22.
 The level-shifter bench did not finish in 30 minutes at ss, 0 C, 3.3 V and
 sf, 0 C, 3.3 V (signoff's time-out); that case is open in signoff/pending.
 
+
+24 A frame cut short at its last select bit
+===========================================
+
+The controller reads TM low as a 0 bit, so a frame that the tester cut off
+before its last select bit still ended and selected the code with that bit
+0: a ground frame (11) cut there selected VREF (10) and a VO frame (01) left
+the mux open by chance alone. The logic bench, which cuts every frame at
+every bit, found it while it was being written.
+
+Fix: a stop bit. A frame is now a start bit, the 16-bit key, the 2-bit
+select and a stop bit of 1, and the controller opens every gate unless TM
+is high at the stop bit (rtl/fagra_ctrl.sv). The top bench's frames
+(benches/top_frames.py), the co-simulation deck and the pad samples 1.5 ms
+after each follower start moved by one TCK period with it. The logic bench
+cuts each frame at every bit up to its stop bit.

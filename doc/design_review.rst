@@ -26,10 +26,10 @@ R2    serious   No port carried the stage-2 current, and    Stage 2's diode retu
                                                             main supply current.
 R3    serious   A late VDDL or a reset sampled on TCK       Every flip-flop reset asynchronously by     tests/ctrl/tb_ctrl_reset.sv (random
                 could close the VO and VREF gates           RST_N, enables decoded so that no state     register states, TCK low, RST_N opens
-                together and lift VREF by 0.15 to 0.2 V.    asserts s_vo with s_vref or s_out with      every gate), tb_ctrl_exclusion.sv (every
-                                                            s_gnd.                                      register state). top bench with VDDL
-                                                                                                        rising 1.1 ms after VDD, in the signoff
-                                                                                                        run.
+                together and lift VREF by 0.15 to 0.2 V.    asserts s_vo with s_vref or s_out with      every gate) and tb/tb_logic.sv (every
+                                                            s_gnd.                                      value of the gate bits), in the logic
+                                                                                                        bench. top bench with VDDL rising
+                                                                                                        1.1 ms after VDD, in the signoff run.
 R4    moderate  DC, AC and noise benches could settle in    Each such deck sets a .nodeset from {vdd},  line, tc, headroom, psrr, noise,
                 the loop's zero-current state, and one      prints the supply current and prints no     stage1_loop, follower and mismatch
                 void mismatch sample fails vref_spread.     figure where the loop does not conduct.     benches in the signoff run, at every
@@ -159,8 +159,8 @@ and 15). No test-path figure or pair area was eased.
 
 Covered by: own rows top_vo_ceiling (VO at most 1.3 V over the whole record)
 and top_vo_headroom (VO − VREF at least 0.3 V from the end of start-up), at
-every corner, the printed vref_test_excursion, and the controller's frame
-tests in tests/ctrl/tb_ctrl_frame.sv.
+every corner, the printed vref_test_excursion, and the controller's
+sequence checks in the logic bench (tb/tb_logic.sv).
 
 R13 A gate left closed when VDDL collapses
 ------------------------------------------
@@ -263,3 +263,58 @@ Fix: every dummy sits on its own diffusion with each terminal tied off.
 
 Covered by: LVS of the drawn core in ``signoff run signoff/core.toml``,
 which counts any such dummy as an extra device.
+
+6 Reading of the model and logic plan
+=====================================
+
+The plan for the real-number model, the controller's logic bench and the
+last planted faults was read against the specification before they were
+built. Two cases came out of it.
+
+R19 A model fault that the refit absorbs
+----------------------------------------
+
+Failing case (serious): the model bench refits every parameter from the
+netlist it is given, so a slip that the fitted forms can follow moves the
+model and the transistors together. One stage-2 unit finger too many or too
+few moves the W/L ratio and with it the temperature coefficient by about
+46 ppm/C by estimate, and the refit follows it, so model.vref_error_pct
+would stay near zero. A planted fault of that kind would never be caught by
+the agreement row. This case was reasoned, not simulated.
+
+Fix: the model's own figures, line sensitivity and temperature coefficient
+from its fitted parameters, have own rows held to the specification's
+limits (model_line_sensitivity and model_temperature_coefficient), so a
+fault that moves them past a limit is caught. The planted model fault is a
+slip that breaks the model's assumption that VDD reaches VREF only through
+VO: one of stage 2's six lv unit fingers is drawn with its drain on VDD
+(tests/faults/stage2_finger_on_vdd_layout.patch, in the layout script with
+the matching schematic line, built with ``make gds``). The refit cannot
+follow it, because stage 2 is fitted with VO driven at the corner's supply.
+
+Covered by: the [[fault]] entry for that patch in signoff/fagra.toml
+(model_agreement must fail at every corner), and the three model rows in
+the signoff run.
+
+R20 A logic bench that no corner's fit reaches
+----------------------------------------------
+
+Failing case (moderate): the logic bench is a command bench with
+no_corners, and benches share no results, so it cannot read the parameters
+that the model bench fits in the same run. If it ran the model with
+parameters of its own, or with a committed file that the circuit has since
+left behind, its check that the pad follows the selected node would hold
+the controller to a model that no longer matches the transistors.
+
+Fix: the logic bench checks sequences only and runs the model with the
+committed typical parameters, model/fagra_model_typ.svh, which
+``make model-params`` writes from a typical run of the model bench. At
+typical the model bench also runs the model with that committed file and
+prints model.committed_vref_error_pct, held by the own row
+model_committed_parameters to the same 0.5 % as the agreement row, so a
+stale file fails the signoff run. The pad's settling against the fitted
+model is printed by the model bench at every corner.
+
+Covered by: the logic bench (logic.failures and logic.reset_unknown_outputs)
+and the model bench at every corner, in the signoff run, and the planted
+logic fault in signoff/fagra.toml.

@@ -18,7 +18,7 @@ module fagra_ctrl (
     // -------------------------------------------------------------------------
     localparam logic [15:0] KEY         = 16'hF4A7;
     localparam int          KEY_BITS    = 16;
-    localparam logic [4:0]  LAST_BIT    = 5'd17;
+    localparam logic [4:0]  LAST_BIT    = 5'd18;
 
     localparam logic [1:0]  SELECT_OPEN = 2'b00;
     localparam logic [1:0]  SELECT_VO   = 2'b01;
@@ -37,23 +37,25 @@ module fagra_ctrl (
     logic       rx_busy;
     logic [4:0] rx_count;
     logic       rx_match;
-    logic       rx_select;
+    logic [1:0] rx_select;
 
     logic       frame_done;
     logic [1:0] frame_select;
 
     // A count past the last bit can only come from a corrupted state, so that
-    // frame ends at once and is treated as a wrong key.
+    // frame ends at once and is treated as a wrong key. The stop bit must be
+    // 1: TM held low reads as 0 bits, so a frame cut short would otherwise
+    // still select a code whose last bits are 0.
     assign frame_done   = rx_busy && rx_count >= LAST_BIT;
-    assign frame_select = (rx_match && rx_count == LAST_BIT) ? {rx_select, tm}
-                                                              : SELECT_OPEN;
+    assign frame_select = (rx_match && rx_count == LAST_BIT && tm) ? rx_select
+                                                                    : SELECT_OPEN;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rx_busy   <= 1'b0;
             rx_count  <= 5'd0;
             rx_match  <= 1'b0;
-            rx_select <= 1'b0;
+            rx_select <= SELECT_OPEN;
         end else if (!rx_busy) begin
             if (tm) begin
                 rx_busy  <= 1'b1;
@@ -67,7 +69,7 @@ module fagra_ctrl (
             if (rx_count < KEY_BITS)
                 rx_match <= rx_match && (tm == KEY[4'd15 - rx_count[3:0]]);
             else
-                rx_select <= tm;
+                rx_select <= {rx_select[0], tm};
             rx_count <= rx_count + 5'd1;
         end
     end

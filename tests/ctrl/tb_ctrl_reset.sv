@@ -15,6 +15,7 @@ module tb_ctrl_reset;
     int asserted_outputs;
     int unknown_registers;
     int closed_before_reset;
+    int failures;
     int seed;
 
     // -------------------------------------------------------------------------
@@ -113,19 +114,22 @@ module tb_ctrl_reset;
             check_outputs("idle clock", TRIALS - 1);
         end
 
-        $display("ctrl_reset: %0d trials, %0d with a gate closed before reset", TRIALS,
-                 closed_before_reset);
-        $display("ctrl_reset: reset_unknown_outputs = %0d, asserted outputs = %0d, unknown registers = %0d",
-                 unknown_outputs, asserted_outputs, unknown_registers);
-
         // Random states that never close a gate mean the deposits did not land.
         if (closed_before_reset == 0)
             $display("ctrl_reset: deposits had no effect on the outputs");
+        failures = unknown_outputs + asserted_outputs + unknown_registers
+                   + (closed_before_reset == 0);
 
-        if (unknown_outputs == 0 && asserted_outputs == 0 && unknown_registers == 0
-            && closed_before_reset > 0) begin
+        $display("ctrl_reset: %0d trials, %0d with a gate closed before reset", TRIALS,
+                 closed_before_reset);
+        $display("ctrl_reset: %0d unknown outputs, %0d asserted outputs, %0d unknown registers",
+                 unknown_outputs, asserted_outputs, unknown_registers);
+        $display("reset_unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures);
+
+        if (failures == 0) begin
             $display("PASS ctrl_reset");
-            $finish;
+            $finish(0);
         end else begin
             $display("FAIL ctrl_reset");
             $fatal(1, "ctrl_reset failed");

@@ -101,6 +101,12 @@ Two commands do the set-up:
 | `make test` | What CI runs: the controller's Icarus tests and co-simulation, the tests of the project's own measurements and layout rule check, the rule check on the drawn core, then `signoff run signoff/fagra.toml` and `signoff run signoff/core.toml`, whole |
 | `make gds` | Draws the core, build/gds/fagra_core.gds, from layout/fagra_core.py |
 | `make rules` | The project's LU.b and wide-metal spacing check on the drawn core |
+| `make flow` | The controller through the kit's stock OpenROAD flow into build/flow, with its violations and slack |
+| `make ctrl-logic` | The controller's logic bench and reset test in Icarus, into build/logic |
+| `make model-params` | Refits the model at typical from a `signoff sim` run and rewrites model/fagra_model_typ.svh |
+| `make model-droop` | Outside CI: VREF from the model over a 1 s supply droop from 3.0 to 1.6 V and back |
+| `make model-temperature` | Outside CI: VREF from the model from 0 to 70 C in 1 C steps at 1.6, 3.0 and 3.3 V |
+| `make plots SPEC=...` | Outside CI: the datasheet's curves from a whole run's records (installs matplotlib in build/plotenv) |
 | `make top-mismatch` | Outside CI: the top bench over ten fixed-seed mismatch samples at typical |
 | `make crossings` | Outside CI: the benches at twelve crossings of process, supply, temperature and passives, rewriting doc/crossings_table.rst |
 
@@ -109,7 +115,8 @@ The project needs these tools on the machine, as `.ci/run` checks:
 | Tool | Use |
 |---|---|
 | ngspice 45 with its d_cosim library | every bench, and the controller co-simulated in the top bench |
-| Icarus Verilog 13 | the controller image and its tests |
+| Icarus Verilog 13 | the controller image, the logic bench, the reset test and the real-number model |
+| Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the controller's stock flow |
 | KLayout's Python module in `$PYTHON_EXE` | the core layout script and the layout rule check |
 | Magic and Netgen | LVS and extraction, run by `signoff` |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and the sg13g2_buf_1 standard cell |
@@ -128,17 +135,18 @@ signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a file |
-| benches/ | Plain ngspice decks, one a figure, and their measurement fragments in benches/lib/ |
+| benches/ | Plain ngspice decks, one a figure, their measurement fragments in benches/lib/, and the model bench with its fits in benches/model/ |
 | rtl/ | The controller, fagra_ctrl.sv |
+| model/ | The real-number model and its committed typical parameters |
+| tb/ | The controller's logic bench around the model |
+| flow/ | The controller's OpenROAD configuration, constraints and flow script |
 | layout/ | The core's layout script, its picture and the project's layout rule check |
 | crossings/ | The crossings configuration and the script that runs it and writes its table |
 | signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Datasheet, design review, design notes, the stage-2 sizing note and the crossings table |
-| tests/ | Controller tests, tests of the measurement fragments (inputs in tests/cases/) and planted faults |
+| doc/ | Datasheet with its curves and the scripts that write its tables and curves, design review, design notes, the stage-2 sizing note and the crossings table |
+| tests/ | The reset test, tests of the project's measurement, fit, flow and document code (inputs in tests/cases/) and planted faults |
 
-## 4 Not built yet
+## 4 Open items
 
-The real-number model, the controller's self-checking bench and OpenROAD
-flow, and the planted faults of the model and the logic are not built. Each
-stands in signoff/pending with the rows that wait on it, which is why the
-verdict of signoff/fagra.toml is SIGNOFF OPEN.
+Every part of the specification is built. signoff/pending lists what is
+still open, and CI prints it after each run.
