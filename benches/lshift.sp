@@ -5,8 +5,10 @@ Fagra level shifter
 .include $ROOT/cells/fagra_lshift.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Resolve pA: the default abstol of 1 pA would hide the static current.
-.option abstol=1e-15
+* Resolve pA: the default abstol of 1 pA would hide the static current. At
+* 1 fA, ngspice crawled at 0.5 ns steps through millisecond records of
+* settled nodes at ss and sf, 0 C, 3.3 V (design notes, note 25).
+.option abstol=1e-14
 
 * -----------------------------------------------------------------------------
 * Supplies

@@ -56,8 +56,12 @@ the follower and the test path. Five figures failed:
   voltage there (design notes, notes 13 and 22, with ten recorded attempts). The
   case stands in signoff/pending as crossing_vo_ripple.
 - The level-shifter bench did not finish within signoff's 30 minutes at
-  ss_0c_3v3 and sf_0c_3v3. It stands in signoff/pending as
-  lshift_cold_3v3.
+  ss_0c_3v3 and sf_0c_3v3. The cause was the bench's current tolerance, not
+  the cell (design notes, note 25). With it mended, the bench at those two
+  crossings (``signoff sim crossings/crossings.toml lshift``, on the tree
+  after commit 2b9ab43) counted no failure, with a delay of 13.8 and
+  8.2 ns. The table below still holds the two time-outs of the whole
+  sweep.
 
 The sweep before it, on the same layout with a smaller kick capacitor and
 the default gmin, failed at every operating-point bench at fs_0c_1v6 and at

@@ -71,7 +71,10 @@ s_gnd    input      Closes the ground pad gate (VDDL)
 =======  =========  ==========================================================
 
 The controller fagra_ctrl runs on VDDL and drives the four select inputs
-through the chip's own buffers. Its pins are given in the table below.
+through the chip's own buffers. Its inputs must come through a buffer as
+well, since the tester's edges are slower than the cells' input transition
+limit, and its constraints assume a kit sg13g2_buf_1 on each. Its pins are
+given in the table below.
 
 =======  =========  ==========================================================
 Pin      Direction  Function
@@ -206,7 +209,25 @@ core and the test path, and compares the model with the transistors over
 1.6 to 3.3 V. The model lines of section 5 give its agreement and its own
 line sensitivity, temperature coefficient and supply current. The typical
 parameters are committed in model/fagra_model_typ.svh for the controller's
-logic bench and for system users.
+logic bench and for system users. The model holds its inputs to 1.6 to
+3.3 V and 0 to 70 C, so it shows neither start-up nor dropout below 1.6 V,
+and its test-path figures are fitted at 2.5 V where the corner's supply is
+lower.
+
+Records too long for CI come from the model. The table below gives the two
+that ``make model-droop`` and ``make model-temperature`` wrote from the
+committed typical parameters (fitted at commit 6118557), against VREF of
+0.401259 V at 3.0 V and 27 C. They are figures of the model, not of the
+transistors.
+
+================================================  =====================  ============================
+Record                                            VREF range (V)         Largest deviation
+================================================  =====================  ============================
+VDD 3.0 to 1.6 V and back over 1 s, 27 C          0.401176 to 0.401259   −0.083 mV (−0.021 %), 1.6 V
+0 to 70 C in 1 C steps, 1.6 V (box 68.0 ppm/C)    0.400708 to 0.402619   +1.360 mV (+0.339 %), 70 C
+0 to 70 C in 1 C steps, 3.0 V (box 78.3 ppm/C)    0.400782 to 0.402982   +1.724 mV (+0.430 %), 70 C
+0 to 70 C in 1 C steps, 3.3 V (box 78.4 ppm/C)    0.400801 to 0.403006   +1.747 mV (+0.435 %), 70 C
+================================================  =====================  ============================
 
 9 Layout
 ========

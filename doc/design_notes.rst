@@ -477,3 +477,21 @@ is high at the stop bit (rtl/fagra_ctrl.sv). The top bench's frames
 (benches/top_frames.py), the co-simulation deck and the pad samples 1.5 ms
 after each follower start moved by one TCK period with it. The logic bench
 cuts each frame at every bit up to its stop bit.
+
+25 Level-shifter bench crawling at ss and sf, 0 C, 3.3 V
+=========================================================
+
+At ss and sf, 0 C, 3.3 V the level-shifter bench did not finish in
+signoff's 30 minutes. In a plain ngspice run at ss, 0 C, 3.3 V with wcs
+passives the latch flipped in 16 ns when the input first rose at 1.5 ms,
+and from 1.5056 ms every node was settled, yet ngspice went on at 0.5 ns
+steps. in_b, q_b and out_b, each held at 0 V, chattered by about 1e-12 V
+from step to step. The bench set an absolute current tolerance of 1 fA to
+resolve the cell's static current, and that tolerance is what held the
+steps down. The same run with typical passives did not crawl.
+
+Fix: abstol of 10 fA in benches/lshift.sp, which still resolves the static
+current (0.05 pA at slow, the smallest). The plain run to 1.53 ms took 0.8 s
+in place of 76 s, the bench finished at both crossings with no failure, and
+at typ, slow and fast it counted no failure, with static currents of 0.48,
+0.046 and 43 pA and delays of 9.1, 26 and 7.5 ns.

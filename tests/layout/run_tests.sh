@@ -15,24 +15,4 @@ if [ -z "$python" ] || ! "$python" -c "import klayout.db" 2> /dev/null; then
 fi
 
 # Cases
-log=$(mktemp)
-"$python" "$root/tests/layout/test_check_rules.py" > "$log" 2>&1
-status=$?
-cat "$log"
-
-passed=$(grep -c '^PASS ' "$log")
-failed=$(grep -c '^FAIL ' "$log")
-rm -f "$log"
-
-# A crash or an empty run still fails
-if [ "$status" -ne 0 ] && [ "$failed" -eq 0 ]; then
-    echo "FAIL layout: test script exit status $status"
-    failed=1
-fi
-if [ "$passed" -eq 0 ] && [ "$failed" -eq 0 ]; then
-    echo "FAIL layout: no cases ran"
-    failed=1
-fi
-
-echo "layout: $passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+bash "$root/tests/count_cases.sh" layout "$python" "$root/tests/layout/test_check_rules.py"
