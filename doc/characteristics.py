@@ -110,6 +110,8 @@ def group(entries):
             only = {member["corner"] for member in members}
             if only == {"typ"}:
                 values = []
+            if not conditions:
+                conditions = "typ corner" if only == {"typ"} else "each corner"
         out.append({"row": row, "conditions": conditions, "unit": members[0]["unit"],
                      "min": min(values) if values else None, "typ": typical,
                      "max": max(values) if values else None})
@@ -144,13 +146,13 @@ def source_of(spec, drawn):
 
 
 def table(lines, specs, drawn):
-    titles = ("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source")
+    titles = ("Parameter", "Row", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source")
     body = []
     for line in lines:
         spec = specs.get(line["row"])
         if spec is None:
             raise ValueError(f"no configuration row named '{line['row']}'")
-        body.append((line["row"], line["conditions"] or "corner's own", number(line["min"]),
+        body.append((spec["about"], line["row"], line["conditions"], number(line["min"]),
                      number(line["typ"]), number(line["max"]), line["unit"] or "-",
                      limit_of(spec), source_of(spec, drawn)))
     widths = [max(len(title), *(len(cells[i]) for cells in body)) for i, title in enumerate(titles)]

@@ -42,6 +42,9 @@ class Grouping(unittest.TestCase):
         line = line_of(self.lines, "supply_current")
         self.assertEqual((line["min"], line["typ"], line["max"]), (None, 44, None))
 
+    def test_corner_words(self):
+        self.assertEqual(line_of(self.lines, "supply_current_corners")["conditions"], "each corner")
+
     def test_summary_place(self):
         line = line_of(self.lines, "vref_spread")
         self.assertEqual(line["conditions"], "sigma/mean of 30 samples")

@@ -80,13 +80,15 @@ Rows not yet measured are marked so.
 | stage2_inversion | no limit | 0.00037587 | typ temp=0 | measured on the schematic (stretch) | extracted fagra_core, schematic of the rest, this run |
 <!-- results: end -->
 
-The same run signed off the drawn core with `signoff run signoff/core.toml`
-(SIGNOFF PASS): zero DRC errors in the kit's deck, an LVS match of 27 devices
-and 8 ports, 1541 fF of extracted wiring, both layout faults caught, and the
+The same run ended SIGNOFF PASS for both configurations. signoff/fagra.toml
+met every row and caught its three planted faults (stage 2 drawn on VDD,
+one stage-2 finger drawn on VDD, which only the model's agreement row sees,
+and the controller's pad step skipped). signoff/core.toml found zero DRC
+errors in the kit's deck, an LVS match of 27 devices and 8 ports, and the
 core's line sensitivity on its extraction at most 0.0679 %/V (limit
-0.25 %/V). The whole run took about 23 minutes on 8 cores. The rows above, with the
-line sensitivity, PSRR and temperature coefficient that the specification
-asks on the extracted layout, were met with that extraction in every bench.
+0.25 %/V), and caught both of its layout faults. The whole run took about
+RUNTIME minutes on 8 cores. Every core figure above comes from the drawn core's
+extraction.
 The core as drawn:
 
 ![Drawn core](layout/fagra_core.png)
