@@ -24,6 +24,7 @@ BENCH_SOURCES = {
     "model": "model, fitted to the extracted core",
     "logic": "RTL in Icarus",
     "flow":  "routed controller",
+    "lshift": "schematic of fagra_lshift",
 }
 
 

@@ -58,8 +58,8 @@ the follower and the test path. Five figures failed:
 - The level-shifter bench did not finish within signoff's 30 minutes at
   ss_0c_3v3 and sf_0c_3v3. The cause was the bench's current tolerance, not
   the cell (design notes, note 25). With it mended, the bench at those two
-  crossings (``signoff sim crossings/crossings.toml lshift``, on the tree
-  after commit 2b9ab43) counted no failure, with a delay of 13.8 and
+  crossings (``signoff sim crossings/crossings.toml lshift``, with the bench
+  as committed in c71e342) counted no failure, with a delay of 13.8 and
   8.2 ns. The table below still holds the two time-outs of the whole
   sweep.
 

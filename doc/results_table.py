@@ -13,6 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from characteristics import BENCH_SOURCES
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "build/signoff/fagra/spec/table.md"
 BEGIN_MD, END_MD = "<!-- results: begin -->", "<!-- results: end -->"
@@ -55,7 +57,12 @@ def source(status):
     return "none"
 
 
-def source_of(status, drawn):
+def source_of(status, drawn, figure):
+    if "not measured" in status:
+        return "none: in signoff/pending"
+    bench = figure.split(".")[0]
+    if bench in BENCH_SOURCES:
+        return f"{BENCH_SOURCES[bench]}, this run"
     netlist = source(status)
     if netlist == "none":
         return "none: in signoff/pending"
@@ -89,7 +96,7 @@ def build_rows(table):
             "worst": f"{worst} {unit}".strip() if worst != "none" else "none",
             "where": row["Where"] or "none",
             "status": row["Status"],
-            "source": source_of(row["Status"], drawn),
+            "source": source_of(row["Status"], drawn, spec["figure"]),
         })
     if not out:
         sys.exit("results_table: the results table has no rows")
