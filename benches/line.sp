@@ -26,6 +26,8 @@ set num_threads=1
 dc vdd 1.6 3.3 0.05
 
 * record for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
 wrdata vref_vdd.txt v(vref) v(vo)
 
 * supply current at each point

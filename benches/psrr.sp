@@ -41,6 +41,8 @@ set vo_gap_op = "$&vo_gap"
 ac dec 10 1 1meg
 
 * record for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
 wrdata psrr.txt vdb(vref)
 
 * A failed meas keeps the value set before it, so a positive gain means no figure.

@@ -43,6 +43,8 @@ set vref_op = "$&v(vref)"
 tran 1u 10m 0 10u
 
 * record for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
 wrdata ramp.txt v(vdd) v(vo) v(vref)
 
 let idd_end = -i(vsup)[length(time) - 1]

@@ -24,6 +24,8 @@ set num_threads=1
 dc temp 0 70 2
 
 * record for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
 wrdata vref_temp.txt v(vref)
 
 * supply current at each point

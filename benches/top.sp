@@ -72,6 +72,8 @@ set num_threads=1
 tran 200n 12m
 
 * record for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
 wrdata frames.txt v(vdd) v(xtop.vo) v(vref) v(pad)
 let failures = 0
 meas tran vdd_set find v(src) at=5m

@@ -6,45 +6,37 @@
 tc, psrr, settle and top decks write in their run folders.
 
 Needs matplotlib, which CI does not install: run it outside CI (make plots
-RUN=...) and commit the PNGs.
+SPEC=...) and commit the PNGs.
 """
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches/model"))
+import fit                                  # noqa: E402
+
 OUT = ROOT / "doc/plots"
 CORNERS = ("typ", "slow", "fast")
 COLOURS = {"typ": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
+
+# each bench's record and its columns, sweep first
+RECORDS = {
+    "line":   ("vref_vdd.txt",  ["v-sweep", "v(vref)", "v(vo)"]),
+    "tc":     ("vref_temp.txt", ["temp-sweep", "v(vref)"]),
+    "psrr":   ("psrr.txt",      ["frequency", "vdb(vref)"]),
+    "settle": ("ramp.txt",      ["time", "v(vdd)", "v(vo)", "v(vref)"]),
+    "top":    ("frames.txt",    ["time", "v(vdd)", "v(xtop.vo)", "v(vref)", "v(pad)"]),
+}
 
 
 # -----------------------------------------------------------------------------
 # Records
 # -----------------------------------------------------------------------------
-def read_record(path, vectors):
-    """Columns of an ngspice wrdata file: the sweep, then each vector."""
-    if not path.is_file():
-        raise ValueError(f"no record {path}")
-    sweep, columns = [], [[] for _ in range(vectors)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * vectors:
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, not {2 * vectors}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed line") from None
-        sweep.append(values[0])
-        for index in range(vectors):
-            columns[index].append(values[2 * index + 1])
-    if len(sweep) < 2:
-        raise ValueError(f"{path}: fewer than two points")
-    return sweep, columns
-
-
-def record(run, bench, folder, name, vectors):
-    return read_record(run / bench / folder / name, vectors)
+def record(run, bench, folder):
+    """Columns of a deck's wrdata record, read by the model bench's reader."""
+    name, names = RECORDS[bench]
+    table = fit.read_table(run / bench / folder / name, names)
+    return table[names[0]], [table[column] for column in names[1:]]
 
 
 # -----------------------------------------------------------------------------
@@ -69,7 +61,7 @@ def vref_vdd(plt, run):
     fig, axes = figure(plt, "VREF against VDD", "VDD (V)", "VREF (mV)")
     for corner in CORNERS:
         for temp, style in (("0", "--"), ("70", "-")):
-            vdd, (vref, _vo) = record(run, "line", f"{corner}_temp_{temp}", "vref_vdd.txt", 2)
+            vdd, (vref, _vo) = record(run, "line", f"{corner}_temp_{temp}")
             axes.plot(vdd, [v * 1e3 for v in vref], style, color=COLOURS[corner],
                       label=f"{corner}, {temp} C")
     save(fig, axes, "vref_vdd.png")
@@ -79,7 +71,7 @@ def vref_temp(plt, run):
     fig, axes = figure(plt, "VREF against temperature", "Temperature (C)", "VREF (mV)")
     for corner in CORNERS:
         for vdd, style in (("1.6", "--"), ("3.3", "-")):
-            temp, (vref,) = record(run, "tc", f"{corner}_vdd_{vdd}", "vref_temp.txt", 1)
+            temp, (vref,) = record(run, "tc", f"{corner}_vdd_{vdd}")
             axes.plot(temp, [v * 1e3 for v in vref], style, color=COLOURS[corner],
                       label=f"{corner}, {vdd} V")
     save(fig, axes, "vref_temp.png")
@@ -90,7 +82,7 @@ def psrr(plt, run):
     axes.set_xscale("log")
     for corner in CORNERS:
         for temp, style in (("0", "--"), ("70", "-")):
-            freq, (gain,) = record(run, "psrr", f"{corner}_temp_{temp}_vdd_1.8", "psrr.txt", 1)
+            freq, (gain,) = record(run, "psrr", f"{corner}_temp_{temp}_vdd_1.8")
             axes.plot(freq, [-g for g in gain], style, color=COLOURS[corner], label=f"{corner}, {temp} C")
     save(fig, axes, "psrr.png")
 
@@ -98,7 +90,7 @@ def psrr(plt, run):
 def startup(plt, run):
     fig, axes = figure(plt, "Start-up after a 100 us supply ramp", "Time (ms)", "V")
     for corner in CORNERS:
-        time, (vdd, vo, vref) = record(run, "settle", corner, "ramp.txt", 3)
+        time, (vdd, vo, vref) = record(run, "settle", corner)
         ms = [t * 1e3 for t in time]
         axes.plot(ms, vo, "--", color=COLOURS[corner], label=f"VO, {corner}")
         axes.plot(ms, vref, "-", color=COLOURS[corner], label=f"VREF, {corner}")
@@ -109,7 +101,7 @@ def startup(plt, run):
 def frames(plt, run):
     fig, panels = plt.subplots(3, 1, figsize=(6.4, 6.0), dpi=90, sharex=True)
     for panel, corner in zip(panels, CORNERS):
-        time, (vdd, vo, vref, pad) = record(run, "top", corner, "frames.txt", 4)
+        time, (vdd, vo, vref, pad) = record(run, "top", corner)
         ms = [t * 1e3 for t in time]
         panel.plot(ms, vo, color="tab:green", label="VO")
         panel.plot(ms, vref, color="tab:blue", label="VREF")
@@ -139,7 +131,7 @@ def main():
     try:
         for draw in (vref_vdd, vref_temp, psrr, startup, frames):
             draw(plt, run)
-    except ValueError as error:
+    except fit.MeasureError as error:
         sys.exit(f"plots: {error}")
     print(f"plots: curves from {run} written to {OUT}")
 

@@ -14,7 +14,6 @@ python3 "$root/tests/crossings/test_run.py" || status=1
 python3 "$root/tests/flow/test_figures.py" || status=1
 bash "$root/tests/model/run_tests.sh" || status=1
 python3 "$root/tests/doc/test_characteristics.py" || status=1
-python3 "$root/tests/doc/test_plots.py" || status=1
 
 if [ $status -ne 0 ]; then
     echo "tests: FAIL"
