@@ -495,3 +495,26 @@ current (0.05 pA at slow, the smallest). The plain run to 1.53 ms took 0.8 s
 in place of 76 s, the bench finished at both crossings with no failure, and
 at typ, slow and fast it counted no failure, with static currents of 0.48,
 0.046 and 43 pA and delays of 9.1, 26 and 7.5 ns.
+
+26 Real-number model: three forms that did not fit
+===================================================
+
+The first cut of the model bench met its rows only after three changes, each
+found in runs of the bench at typ, slow and fast on the extracted core while
+it was written (those runs are not kept).
+
+- The test path's transient first started from an operating point, which
+  halves its CPU time. At ss, 0 C, 2.5 V the operating point fell into the
+  core's zero-current state, and the bench's conduction check stopped it.
+  Fix: the transient starts from a 100 us supply ramp and runs 4 ms with test
+  mode off before the frames, as benches/testpath.sp does.
+- A polynomial in VDD alone could not follow VO at 70 C, where stage 1 leaves
+  regulation below about 1.75 V at every corner and VO falls 16 to 19 mV by
+  1.6 V. Fix: the model's stage 1 has a dropout knee whose onset moves
+  linearly with temperature (model/fagra_model.sv).
+- A pad with one time constant settled in 37 us at typical against 59 us on
+  the transistors, because the follower's rise is slew-limited into 30 pF.
+  Fix: a slew limit, fitted separately for the rise and the fall, ahead of
+  the time constant. The fall to VREF still begins with a bump of 2 to 17 mV
+  that the model does not have, so its settling there is 5 to 11% late
+  (the model_pad_settling row).
