@@ -6,7 +6,7 @@
 * -----------------------------------------------------------------------------
 * Tail
 * -----------------------------------------------------------------------------
-XTL  tail    vbp     vdd     vdd     sg13_hv_pmos w=12u   l=1u   ng=2   $ 70 nA at ss, 0 C, 2.5 V; short, so little gate load on vbp
+XTL  tail    vbp     vdd     vdd     sg13_hv_pmos w=36u   l=1u   ng=4   $ 70 nA at ss, 0 C, 2.5 V; short, so little gate load on vbp
 XEN  source  en_b    tail    tail    sg13_hv_pmos w=4u    l=0.45u        $ series switch; well on tail, no body effect
 
 * -----------------------------------------------------------------------------

@@ -6,45 +6,51 @@
 * -----------------------------------------------------------------------------
 * Bias replica on VO
 * -----------------------------------------------------------------------------
-* A half-size copy of stage 2 sets the loop current, so the bias tracks the
+* A third-size copy of stage 2 sets the loop unit, so the bias tracks the
 * stage-2 current over process and temperature and VO keeps a fixed sink.
-XRL  vo    kick  kick  vss  sg13_lv_nmos w=75u   l=10u ng=3   $ half of stage 2: 0.7 nA at ss, 0 C
-XRH  kick  kick  vss   vss  sg13_hv_nmos w=35u   l=10u ng=7   $ stage-2 diode density in its 5u fingers, long for DIBL
+XRL  vo    kick  kick  vss  sg13_lv_nmos w=50u   l=10u ng=2   $ third of stage 2: 0.46 nA at ss, 0 C
+XRH  kick  kick  vss   vss  sg13_hv_nmos w=25u   l=10u ng=5   $ stage-2 diode density in its 5u fingers, long for DIBL
 
 * -----------------------------------------------------------------------------
 * Mirror to VBP
 * -----------------------------------------------------------------------------
-XMN  vbp   kick  vss   vss  sg13_hv_nmos w=35u   l=10u ng=7   $ matched to XRH
-XPD  vbp   vbp   vdd   vdd  sg13_hv_pmos w=2u    l=10u ng=2   $ unit of two 1u fingers, long for DIBL
+XMN  vbp   kick  vss   vss  sg13_hv_nmos w=25u   l=10u ng=5   $ matched to XRH
+XPD  vbp   vbp   vdd   vdd  sg13_hv_pmos w=4u    l=10u ng=4   $ unit of four 1u fingers, long for DIBL
 
 * -----------------------------------------------------------------------------
 * Gate stack
 * -----------------------------------------------------------------------------
-XPG  vg    vbp   vdd   vdd  sg13_hv_pmos w=2u    l=10u ng=2   $ unit current into the stack
-XS1  vg    vg    n1    vss  sg13_hv_nmos w=40u   l=2u  ng=4   $ two sense units, same density as XSN
+* XPG must stay saturated at 1.6 V and 70 C, where its drain has only
+* VDD - VG. The sense pair XS1 and XSN therefore runs at a low current
+* density, which takes VG down without moving VO (VO = VG - Vgs of XSN).
+XPG  vg    vbp   vdd   vdd  sg13_hv_pmos w=4u    l=10u ng=4   $ unit current into the stack
+XS1  vg    vg    n1    vss  sg13_hv_nmos w=240u  l=2u  ng=24  $ XSN's density at four times its current
 XS2  n1    n1    nm    vss  sg13_lv_nmos w=1u    l=10u        $ two lv diodes set VO - VREF
 XS4  nm    nm    n0    vss  sg13_lv_nmos w=1u    l=10u        $ second of the pair
-XS3  n0    n0    vss   vss  sg13_hv_nmos w=35u   l=10u ng=7   $ stage-2 diode density
+XS3  n0    n0    vss   vss  sg13_hv_nmos w=25u   l=10u ng=5   $ stage-2 diode density
 
 * -----------------------------------------------------------------------------
 * Flipped voltage follower
 * -----------------------------------------------------------------------------
-XPS  loop_out vbp vdd  vdd  sg13_hv_pmos w=1u    l=10u        $ half unit sense current, one mirror finger
-XSN  loop_out vg  vo   vss  sg13_hv_nmos w=20u   l=2u  ng=2   $ sense, low density for headroom
+XPS  loop_out vbp vdd  vdd  sg13_hv_pmos w=1u    l=10u        $ quarter unit sense current, one mirror finger
+XSN  loop_out vg  vo   vss  sg13_hv_nmos w=60u   l=2u  ng=6   $ sense, 60 mV of XPG headroom at ss, 70 C, 1.6 V
 XPP  vo    loop_in vdd vdd  sg13_hv_pmos w=10u   l=1u         $ pass, 0.3 uA at fast, 70 C
 
 * The top plate is on loop_in, so the bottom plate's capacitance to the
 * substrate sits on vdd. On loop_in it would hold the pass gate below the
 * supply on a fast edge and turn the pass device on.
-XCC  loop_in vdd   cap_cmim w=30u l=30u                       $ 1.35 pF dominant pole, pass off at power-up
+* The loop node must follow a supply edge closely, since the small sense
+* current takes microseconds to correct the pass current that a lag lets
+* through. At 1.35 pF the sense drain's capacitance to the substrate left a
+* 1.7% lag, and VO moved 0.9% under the converter's ripple at typical.
+XCC  loop_in vdd   cap_cmim w=50u l=50u                       $ 3.75 pF dominant pole, pass off at power-up
 
 * -----------------------------------------------------------------------------
 * Ripple filter
 * -----------------------------------------------------------------------------
 * A supply edge reaches the gate-stack node vg through XPG, whose current
 * jumps while VBP lags the edge, and through the drain capacitances of XPG
-* and XSN; VO follows vg. XCG integrates that charge. More capacitance here
-* lowers the ripple further but slows the start-up at the slow corner.
-XCG  vg      vss   cap_cmim w=8u  l=8u                        $ 0.1 pF: VO's ripple 20% lower, start-up 0.5 ms longer at slow
+* and XSN; VO follows vg. XCG integrates that charge.
+XCG  vg      vss   cap_cmim w=8u  l=8u                        $ 0.1 pF: VO's ripple 20% lower
 
 .ends fagra_stage1
