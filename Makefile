@@ -5,6 +5,11 @@ SHELL  := /bin/bash
 CONFIG := signoff/fagra.toml
 .DEFAULT_GOAL := all
 
+# Machine tools, as in .ci/run
+export PDK_ROOT   := $(or $(PDK_ROOT),/opt/pdk)
+export FLOW_HOME  := $(or $(FLOW_HOME),/opt/orfs/flow)
+export PYTHON_EXE := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
 include tests/ctrl/ctrl.mk
 include layout/layout.mk
 include flow/flow.mk
@@ -17,13 +22,11 @@ include model/model.mk
 # -----------------------------------------------------------------------------
 all: sim
 
-# The top bench prints every figure on one line; the three below are VREF,
-# VO and the main supply current with test mode off.
+# signoff sim cuts its printed line short, so VREF, VO and the main supply
+# current are read from the run's values table.
 sim: build
 	set -o pipefail; signoff sim $(CONFIG) top --corner typ --out build/signoff/sim | tee build/sim.log
-	@grep -o 'vref_v=[^,]*, vo_v=[^,]*, idd_na=[^,]*' build/sim.log \
-	  | awk -F'[=,]' '{ printf "VREF %s V, VO %s V, supply current %s nA (typical, schematic)\n", $$2, $$4, $$6 }' \
-	  | grep . || { echo "sim: the top bench printed no VREF, VO or supply current" >&2; exit 1; }
+	@python3 benches/top_figures.py build/signoff/sim/spec/values.csv --config $(CONFIG)
 
 # -----------------------------------------------------------------------------
 # Views
