@@ -55,10 +55,11 @@ abridge_out [vo_d vref_d out_d gnd_d]  [s_vo s_vref s_out s_gnd]  bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddl} out_undef={0.5 * vddl}
 +                            t_rise=1n t_fall=1n
 
-* ngspice folds this line to lower case, quotes included, so the path to the
-* compiled design must be all lower case. {$ROOT} is replaced before the run.
+* ngspice folds this line to lower case, quotes included, so the compiled
+* design is named by a lower-case link that the run script places beside
+* the deck.
 .model ctrl_logic d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/ctrl/fagra_ctrl.vvp"]
++ sim_args=["./fagra_ctrl.vvp"]
 
 * -----------------------------------------------------------------------------
 * Gate drivers

@@ -14,20 +14,17 @@ deck=ctrl_cosim.sp
 export PDK=ihp-sg13g2
 export ROOT=$root
 
-# ngspice folds the d_cosim line to lower case, so an upper-case root would
-# name a file that does not exist.
-if [ "$root" != "${root,,}" ]; then
-    echo "FAIL ctrl_cosim: project path $root has upper case, d_cosim cannot load it"
-    exit 1
-fi
 if [ ! -f "$image" ]; then
     echo "FAIL ctrl_cosim: $image missing, run tests/ctrl/build.sh first"
     exit 1
 fi
 
+# ngspice folds the d_cosim line to lower case, so the deck names the image
+# by a lower-case link beside it and the clone may sit in any folder.
 mkdir -p "$run"
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
-sed -e "s|{\$ROOT}|$root|g" -e "s|\$ROOT|$root|g" "$root/benches/$deck" > "$run/$deck"
+ln -sfn "$image" "$run/fagra_ctrl.vvp"
+sed -e "s|\$ROOT|$root|g" "$root/benches/$deck" > "$run/$deck"
 
 # Run
 cd "$run"
