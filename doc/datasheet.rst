@@ -9,10 +9,11 @@ Fagra is an always-on voltage reference of about 0.40 V for a primary-cell
 power-management chip on IHP SG13G2. It runs from 1.6 to 3.3 V, from 0 to
 70 C, and draws about 45 nA at 3.3 V and 27 C. It has no trim.
 
-The reference is a nested supply. A self-biased subthreshold first stage on
-sg13_hv devices regulates its output VO with a flipped voltage follower (an
-hv PMOS pass device around an hv NMOS sense device), and VO feeds nothing but
-a two-transistor second stage. That stage stacks a zero-Vgs sg13_lv NMOS over
+The reference is a nested supply. A self-biased subthreshold first stage,
+mostly of sg13_hv devices, regulates its output VO with a flipped voltage
+follower (an hv PMOS pass device around an hv NMOS sense device). VO feeds
+nothing but a two-transistor second stage and the first stage's half-size
+copy of it, which sets the loop current. The second stage stacks a zero-Vgs sg13_lv NMOS over
 a diode-connected sg13_hv NMOS. The threshold difference of the two devices
 gives the CTAT term and their W/L ratio the PTAT term, so VREF is
 temperature-compensated by sizing alone. Because VREF's supply gain is the
@@ -26,7 +27,7 @@ node once the loop conducts.
 
 A locked test mode brings VO or VREF through a PMOS-input follower to a pad,
 or grounds the pad through the mux alone. The follower is biased from the
-first stage and draws current only in test mode.
+first stage and draws current only while VO or VREF is selected.
 
 2 Block diagram
 ===============
@@ -264,13 +265,19 @@ follower. The pad should be read at least 1.5 ms after the input gate closes.
 Every flip-flop is reset by RST_N without a clock, and no register state
 closes the VO and VREF gates together or the follower-output and ground gates
 together. Each level shifter powers up with its output low, so a late or
-missing logic supply leaves the pad open. A level shifter whose output is
-already high holds it if VDDL collapses afterwards, until VDDL returns and
-RST_N resets the controller.
+missing logic supply leaves the pad open. If VDDL collapses while a shifter's
+output is high, the fall of VDDL is coupled into its latch and the output
+returns low within 10 us of VDDL leaving its range, so every gate opens and
+the follower stops. Once VDDL returns the shifters follow the controller
+again, which should then be reset by RST_N.
 
 The follower's tail current in test mode is the follower_tail line of
-section 5. Closing the VO input gate disturbs VO for under 2 ms, because the
-follower input node floats while it is deselected.
+section 5. While neither input is selected, the follower's input node is
+parked on a 0.6 pF reservoir that a zero-Vgs tie holds at VO, so the VO gate
+closes on a node already close to VO. The VREF gate reaches VREF through a
+zero-Vgs limiter, which lets the charge that the input node brings from VO
+into VREF slowly. The largest move of VREF during the test frames is the
+vref_test_excursion line of section 5.
 
 8 Real-number model
 ===================
