@@ -456,7 +456,10 @@ found three faults besides the ripple of note 22.
   ceiling.
 - The trig track ran beside vg in the HV NMOS row: 7.1 fF that carried every
   supply edge into vg. Trig's tracks now go lowest in each row, under a vss
-  track (4.8 fF left, through the risers).
+  track. What is left, 4.82 fF in the extraction and 2.3 times the direct
+  wiring from VDD to vg, is not in the risers. The Metal3 spines of the nets
+  that are not ports are placed in alphabetical order, so trig's spine runs
+  1.0 um from vg's for 104 um.
 
 The level-shifter bench did not finish in 30 minutes at ss, 0 C, 3.3 V and
 sf, 0 C, 3.3 V (signoff's time-out); that case is open in signoff/pending.
