@@ -57,10 +57,14 @@ test: test-own signoff
 # -----------------------------------------------------------------------------
 # Outside CI
 # -----------------------------------------------------------------------------
-# Every block's shortest bench, every start-up ramp and dip, and the top
-# bench at the twelve crossings; rewrites doc/crossings_table.rst
+# crossings/crossings.toml run whole at the twelve crossings, then
+# doc/crossings_table.rst from its spec folder. The table is written after a
+# failed run too, and make then stops with signoff's status.
+CROSSINGS := build/signoff/crossings
 crossings: build
-	python3 crossings/run.py --jobs $(or $(JOBS),8)
+	signoff run crossings/crossings.toml -j $(or $(JOBS),8) --out $(CROSSINGS); status=$$?; \
+	  python3 doc/crossings_table.py "$(or $(RUN),$$(date +%F) on commit $$(git rev-parse --short HEAD))" \
+	    $(CROSSINGS)/spec && exit $$status
 
 # The whole circuit over ten fixed-seed mismatch samples at typical
 top-mismatch: build

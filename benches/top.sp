@@ -48,7 +48,8 @@ abridge_out [vo_d vref_d out_d gnd_d]  [c_vo c_vref c_out c_gnd]  bridge_out
 .model bridge_rst adc_bridge in_low=0.3 in_high=0.9 rise_delay=100p fall_delay=100p
 .model bridge_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n
 
-* ngspice folds this line to lower case, so the project path must be too.
+* ngspice folds this line to lower case. signoff runs the deck beside a
+* lower-case link to this image, so the project path may hold upper case.
 .model ctrl_logic d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/ctrl/fagra_ctrl.vvp"]
 

@@ -6,11 +6,12 @@ Fagra corner crossings
 ===========
 
 The signoff corners move process, supply, temperature and passives
-together. The runs below cross them where the specification's ranges allow,
-outside CI, by ``make crossings`` (crossings/run.py on
-crossings/crossings.toml, which takes the cells and benches of the signoff
-configuration and only changes the corners). The table that follows lists
-the twelve crossings.
+together. The crossings below cross them where the specification's ranges
+allow. crossings/crossings.toml is a signoff configuration of its own, with
+the twelve crossings as its corners and the cells and benches of the
+sign-off configuration. ``make crossings`` runs it whole with ``signoff run``
+outside CI, so signoff judges every row. The table that follows lists the
+twelve crossings.
 
 ==========  =======  ======  =====  ==========  =====
 Crossing    Devices  Supply  Temp   Passives    VDDL
@@ -29,19 +30,26 @@ ss_bcs      ss       1.6 V   0 C    bcs         1.08
 ff_wcs      ff       3.3 V   70 C   wcs         1.32
 ==========  =======  ======  =====  ==========  =====
 
-At each crossing the runs are each block's shortest bench (stage1_loop,
+The configuration's rows cover each block's shortest bench (stage1_loop,
 headroom and line for the core, follower, testpath and lshift), every ramp of
 the startup bench (1 us to 1 s), the restart bench at a 1 ms and a 1 s dip
-and at a 1 s dip with a 1 s return, and the top bench. The test path is
-bound from 2.5 V, so at a 1.6 V crossing its benches run at 2.5 V. Every
-bench holds the drawn core from its extraction.
+and at a 1 s dip with a 1 s return, and the top bench's own figures. Each
+row that bounds a figure has the limit of the sign-off rows on that figure,
+the specification's or the project's own, and the other figures are printed
+as stretch rows. The test path is bound from 2.5 V, so its rows hold at the
+crossing's own supply at the 3.3 V crossings, and at 2.5 V (rows ending in
+_2v5) at the 1.6 V crossings. Every bench holds the drawn core from its
+extraction. One bench is run at one crossing while working, for example
+``signoff sim crossings/crossings.toml headroom --corner ff_70c_1v6``.
 
 2 Results
 =========
 
-The table below gives every figure that a row of the signoff configurations
-bounds, with the specification's limit or the project's own, and the
-printed figures beside them. A run that gave no figures is a failure.
+doc/crossings_table.py writes the tables below from the spec folder of the
+whole run (table.md and values.csv under build/signoff/crossings). The first
+gives each row with signoff's status and its worst crossing, and the second
+each row's value at every crossing. A run that gave no value is shown as
+none, and signoff fails its row.
 
 The table holds the whole sweep of ``make crossings`` run on 2026-12-25 on
 commit 8f33f35 with the extracted core: 180 runs, 15 at each of the twelve

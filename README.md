@@ -108,7 +108,7 @@ Two commands do the set-up:
 
 | Command | Does |
 |---|---|
-| `make` | Builds the controller and simulates the whole circuit at typical, then prints VREF, VO and the main supply current |
+| `make` | Builds the controller and the core's GDS and simulates the whole circuit at typical, then prints VREF, VO and the main supply current from the run's values table (the core from its extraction, the other cells from schematics) |
 | `make test` | What CI runs: the controller's Icarus tests and co-simulation, the tests of the project's own measurements and layout rule check, the rule check on the drawn core, then `signoff run signoff/fagra.toml` and `signoff run signoff/core.toml`, whole |
 | `make gds` | Draws the core, build/gds/fagra_core.gds, from layout/fagra_core.py |
 | `make rules` | The project's LU.b and wide-metal spacing check on the drawn core |
@@ -119,7 +119,7 @@ Two commands do the set-up:
 | `make model-temperature` | Outside CI: VREF from the model from 0 to 70 C in 1 C steps at 1.6, 3.0 and 3.3 V |
 | `make plots SPEC=...` | Outside CI: the datasheet's curves from a whole run's records (installs matplotlib in build/plotenv) |
 | `make top-mismatch` | Outside CI: the top bench over ten fixed-seed mismatch samples at typical |
-| `make crossings` | Outside CI: the benches at twelve crossings of process, supply, temperature and passives, rewriting doc/crossings_table.rst |
+| `make crossings` | Outside CI: `signoff run crossings/crossings.toml`, whole, at twelve crossings of process, supply, temperature and passives, then rewrites doc/crossings_table.rst from that run |
 
 The project needs these tools on the machine, as `.ci/run` checks:
 
@@ -146,16 +146,16 @@ signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a file |
-| benches/ | Plain ngspice decks, one a figure, their measurement fragments in benches/lib/, and the model bench with its fits in benches/model/ |
+| benches/ | Plain ngspice decks, one a figure, their measurement fragments in benches/lib/, the model bench with its fits in benches/model/, the top bench's frame writer and the reader of its printed figures |
 | rtl/ | The controller, fagra_ctrl.sv |
 | model/ | The real-number model and its committed typical parameters |
 | tb/ | The controller's logic bench around the model |
 | flow/ | The controller's OpenROAD configuration, constraints and flow script |
 | layout/ | The core's layout script, its picture and the project's layout rule check |
-| crossings/ | The crossings configuration and the script that runs it and writes its table |
+| crossings/ | The crossings configuration: the twelve crossings as corners, with the sign-off benches and their limits |
 | signoff/ | The configuration, the locked limits and the pending list |
 | doc/ | Datasheet with its curves and the scripts that write its tables and curves, design review, design notes, the stage-2 sizing note and the crossings table |
-| tests/ | The reset test, tests of the project's measurement, fit, flow and document code (inputs in tests/cases/) and planted faults |
+| tests/ | The reset test, the co-simulation from an upper-case path, tests of the project's measurement, fit, flow, figure-reading and document code and of the crossings limits (inputs in tests/cases/), and planted faults |
 
 ## 4 Open items
 
