@@ -13,12 +13,12 @@ The reference is a nested supply. A self-biased subthreshold first stage,
 mostly of sg13_hv devices, regulates its output VO with a flipped voltage
 follower (an hv PMOS pass device around an hv NMOS sense device). VO feeds
 nothing but a two-transistor second stage and the first stage's half-size
-copy of it, which sets the loop current. The second stage stacks a zero-Vgs sg13_lv NMOS over
-a diode-connected sg13_hv NMOS. The threshold difference of the two devices
-gives the CTAT term and their W/L ratio the PTAT term, so VREF is
-temperature-compensated by sizing alone. Because VREF's supply gain is the
-product of the two stages' gains, the line sensitivity is far below that of
-either stage.
+copy of it, which sets the loop current. The second stage stacks a zero-Vgs
+sg13_lv NMOS over a diode-connected sg13_hv NMOS. The threshold difference of
+the two devices gives the CTAT term and their W/L ratio the PTAT term, so
+VREF is temperature-compensated by sizing alone. Because VREF's supply gain
+is the product of the two stages' gains, the line sensitivity is far below
+that of either stage.
 
 A capacitor kick starts the first stage as the supply rises. Its current
 passes through a zero-Vgs copy of the stage-2 device, so the kick cannot drive
