@@ -11,6 +11,7 @@ configuration. The status is signoff's own and is copied as it stands.
 """
 import csv
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -152,10 +153,10 @@ def value_table(rows, values, crossings):
             line = values.get((row["name"], point), {})
             cells = []
             for crossing in crossings:
-                if crossing not in runs_at:
-                    cells.append("-")
-                elif crossing in line:
+                if crossing in line:
                     cells.append(f"{line[crossing]:.4g}")
+                elif crossing not in runs_at:
+                    cells.append("-")
                 else:
                     cells.append("none")
             body.append((row["name"], point or "-", row.get("unit", "-"), *cells))
@@ -165,18 +166,18 @@ def value_table(rows, values, crossings):
 def document(run, rows, crossings, drawn, status, values):
     netlists = (f"the extraction of the drawn {', '.join(drawn)} (capacitance only) with the "
                 "schematics of the other cells" if drawn else "the schematics")
+    first = (f"The table below gives every row of the whole signoff run of {run}, with its worst "
+             f"value over the crossings and signoff's status. Its figures come from {netlists}.")
+    second = ("The table below gives each row's value at each crossing and point. A dash marks "
+              "a crossing where the row does not run, and none a run that gave no value.")
     return "\n".join([
         STAMP,
         "",
-        f"The table below gives every row of the whole signoff run of {run}, with its",
-        "worst value over the crossings and signoff's status. Its figures come from",
-        f"{netlists}.",
+        textwrap.fill(first, 78),
         "",
         status_table(rows, status),
         "",
-        "The table below gives each row's value at each crossing and point. A dash",
-        "marks a crossing where the row does not run, and none a run that gave no",
-        "value.",
+        textwrap.fill(second, 78),
         "",
         value_table(rows, values, crossings),
         "",
