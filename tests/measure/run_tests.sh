@@ -191,6 +191,71 @@ record_just_short      ok       0              0
 record_two_ends        ok       0              0
 record_no_end          ok       0              0
 record_no_transient    ok       0              0
+
+# 1.6 to 3.3 nA, VO - VREF from 0.384 down to 0.367 V; 0.45 and 0.6 V VO at the ends
+cond_sweep             ok       1              0
+cond_sweep             idd_low  1.6e-9         0.5%
+cond_sweep             gap_low  0.367          1e-6
+cond_sweep_gap_first   ok       0              0
+cond_sweep_gap_first   gap_low  0.034          1e-6
+cond_sweep_gap_last    ok       0              0
+cond_sweep_gap_last    gap_low  0.167          1e-6
+cond_sweep_idd_first   ok       0              0
+cond_sweep_idd_first   idd_low  0.5e-9         0.5%
+cond_sweep_idd_last    ok       0              0
+cond_sweep_idd_last    idd_low  0.5e-9         0.5%
+cond_sweep_nan_idd     ok       0              0
+cond_sweep_nan_vo      ok       0              0
+cond_sweep_one_vref    ok       0              0
+cond_sweep_short_vref  ok       0              0
+cond_op                ok       1              0
+cond_op                idd_low  4.1e-9         0.5%
+cond_op                gap_low  0.39           1e-6
+cond_op_dead_kick      ok       0              0
+cond_op_dead_kick      gap_low  0.02           1e-6
+cond_op_stuck_low      ok       0              0
+cond_op_low_current    ok       0              0
+cond_op_low_current    idd_low  28e-12         0.5%
+cond_op_above_floor    ok       1              0
+cond_op_below_floor    ok       0              0
+cond_op_above_gap      ok       1              0
+cond_op_above_gap      gap_low  0.305          1e-6
+cond_op_below_gap      ok       0              0
+cond_op_swapped        ok       0              0
+cond_op_negative       ok       0              0
+cond_op_nan_idd        ok       0              0
+cond_op_nan_vref       ok       0              0
+cond_no_idd            ok       0              0
+cond_no_vo             ok       0              0
+cond_no_vref           ok       0              0
+cond_no_inputs         ok       0              0
+cond_garbled_vo        ok       0              0
+
+# end against the op in % of the op: 0.005 / 0.805, 0.0029 / 0.4071, 0.01 / 0.79,
+# 0.006 / 0.416, 0.75 / 0.8
+match_equal            ok       1              0
+match_equal            vo       0              0.01
+match_equal            vref     0              0.01
+match_within           ok       1              0
+match_within           vo       0.621118       0.5%
+match_within           vref     0.712356       0.5%
+match_vo_below         ok       0              0
+match_vo_below         vo       1.265823       0.5%
+match_vref_above       ok       0              0
+match_vref_above       vref     1.442308       0.5%
+match_dead_end         ok       0              0
+match_dead_end         vo       93.75          0.5%
+match_swapped          ok       0              0
+match_zero_band        ok       0              0
+match_zero_op          ok       0              0
+match_nan_op           ok       0              0
+match_nan_end          ok       0              0
+match_no_vo_wave       ok       0              0
+match_no_vo_op         ok       0              0
+match_no_band          ok       0              0
+match_one_point        ok       0              0
+match_two_op_values    ok       0              0
+match_short_vref       ok       0              0
 EOF
 )
 
