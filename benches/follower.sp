@@ -86,13 +86,15 @@ foreach selection vref vo
   let input  = v(fin)
   let offset = (v(fout) - v(fin)) * 1000
   let error  = (v(pad) - v($selection)) * 1000
-  let vo_gap = v(vo) - v(vref)
   echo "follower $selection: supply current $&idd A, input $&input V, offset $&offset mV, pad error $&error mV"
 
-  * The follower's tail and an armed kick draw current in the core's
-  * zero-current state too, so VO must also stand clear of VREF.
-  if (idd < 0.4e-9) or (vo_gap < 0.2)
-    echo "loop not conducting: supply current $&idd A, VO - VREF $&vo_gap V"
+  * The follower's tail draws current in the core's zero-current state too,
+  * which the guard's VO - VREF test sees through.
+  let conducting_idd  = idd
+  let conducting_vo   = v(vo)
+  let conducting_vref = v(vref)
+  .include $ROOT/benches/lib/conducting.spi
+  if conducting_ok eq 0
     let failed = 1
   else
     * return ratio, voltage then current injection

@@ -40,8 +40,12 @@ dc vsup 1.6 3.3 0.05
 
 let idd = -i(vsup)
 print idd
-let idd_low = vecmin(idd)
-set idd_low = "$&idd_low"
+
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+set sweep_ok = "$&conducting_ok"
 
 let vo_max_dc         = vecmax(v(vo))
 let vo_above_vref_v   = vecmin(v(vo) - v(vref))
@@ -49,38 +53,67 @@ let stage2_current_na = vecmin(i(vss2)) * 1e9
 let vg_headroom_v     = vecmin(v(vdd) - v(xdut.x1.vg))
 set vo_max_dc = "$&vo_max_dc"
 
-* VO of the conducting sweep at 3.3 V and at the corner's supply, which each
-* record must reach, so a record stuck in a low state gives no ceiling
-let last          = length(v(vo)) - 1
-let vo_dc_top     = v(vo)[last]
-let gap           = abs(v(vdd) - vdd_nominal)
-let nearest       = vecmax((gap le vecmin(gap)) * vector(length(gap)))
-let vo_dc_nominal = v(vo)[nearest]
-set vo_dc_top     = "$&vo_dc_top"
-set vo_dc_nominal = "$&vo_dc_nominal"
+* VO and VREF of the conducting sweep at 3.3 V and at the corner's supply,
+* where each record must end
+let last            = length(v(vo)) - 1
+let gap             = abs(v(vdd) - vdd_nominal)
+let nearest         = vecmax((gap le vecmin(gap)) * vector(length(gap)))
+let vo_dc_top       = v(vo)[last]
+let vref_dc_top     = v(vref)[last]
+let vo_dc_nominal   = v(vo)[nearest]
+let vref_dc_nominal = v(vref)[nearest]
+set vo_dc_top       = "$&vo_dc_top"
+set vref_dc_top     = "$&vref_dc_top"
+set vo_dc_nominal   = "$&vo_dc_nominal"
+set vref_dc_nominal = "$&vref_dc_nominal"
 
-if $idd_low gt 0.4e-9
+* VO's gain from the supply between 1.6 and 1.7 V, as a magnitude: VO falls
+* towards 1.6 V where stage 1 leaves regulation, and either sign is a loss
+* of regulation. Both points must lie on the sweep.
+let low_gap    = abs(v(vdd) - 1.6)
+let high_gap   = abs(v(vdd) - 1.7)
+let low_index  = vecmax((low_gap le vecmin(low_gap)) * vector(length(low_gap)))
+let high_index = vecmax((high_gap le vecmin(high_gap)) * vector(length(high_gap)))
+let gain_ok    = (low_gap[low_index] lt 1e-3) and (high_gap[high_index] lt 1e-3)
+let vo_gain_low_mv_per_v = 0
+if gain_ok
+  let vo_low  = v(vo)[low_index]
+  let vo_high = v(vo)[high_index]
+  let vo_gain_low_mv_per_v = abs(vo_high - vo_low) / (v(vdd)[high_index] - v(vdd)[low_index]) * 1e3
+  echo "headroom: VO $&vo_low V at 1.6 V and $&vo_high V at 1.7 V"
+end
+
+if $sweep_ok gt 0
   echo "vo_above_vref_v = $&vo_above_vref_v"
   echo "stage2_current_na = $&stage2_current_na"
   echo "vg_headroom_v = $&vg_headroom_v"
-else
-  echo "loop not conducting in the sweep: lowest supply current $idd_low A"
+  if gain_ok
+    echo "vo_gain_low_mv_per_v = $&vo_gain_low_mv_per_v"
+  else
+    echo "headroom: the sweep holds no points at 1.6 and 1.7 V, no low-supply gain"
+  end
 end
 
 * -----------------------------------------------------------------------------
 * Stage-2 inversion coefficient
 * -----------------------------------------------------------------------------
-* At the corner's supply. The gate sweep keeps the core at its operating
-* point, and the later records read only variables.
-if $idd_low gt 0.4e-9
+* At the corner's supply. The gate sweep solves the core again at each step,
+* so it must conduct there too; the later records read only variables.
+if $sweep_ok gt 0
   let probe_current = i(vdcopy)[nearest]
   set probe_current = "$&probe_current"
   dc vgcopy -0.2 1.6 2m
+
+  let conducting_idd  = -i(vsup)
+  let conducting_vo   = v(vo)
+  let conducting_vref = v(vref)
+  .include $ROOT/benches/lib/conducting.spi
+
   let inv_gate    = v(gcopy) - v(scopy)
   let inv_drain   = i(vdcopy)
   let inv_current = $probe_current
   .include $ROOT/benches/lib/inversion.spi
-  if inv_ok > 0
+  if (inv_ok > 0) and (conducting_ok > 0)
     echo "stage2_inversion = $&inv_coefficient"
   end
 end
@@ -89,59 +122,100 @@ end
 * Supply ramps and dip
 * -----------------------------------------------------------------------------
 * Each record keeps its VO peak and end current in variables, since every
-* transient leaves the earlier plots out of reach.
+* transient leaves the earlier plots out of reach. A record counts when it
+* ends conducting, within 1% of the sweep's VO and VREF at its supply.
 alter @vsup[pwl] = [ 0 0 1u 3.3 ]
 tran 1u 6m 0 10u
 let peak = vecmax(v(vo))
-let idd_end = -i(vsup)[length(time) - 1]
+let last = length(time) - 1
+let idd_end = -i(vsup)[last]
 set vo_max_ramp_1u = "$&peak"
 set idd_ramp_1u    = "$&idd_end"
-let settle_wave  = v(vo)
-let settle_final = $vo_dc_top
-let settle_from  = 1u
-let settle_band  = 0.01
-.include $ROOT/benches/lib/settle.spi
-set reached_ramp_1u = "$&settle_ok"
+
+let conducting_idd  = idd_end
+let conducting_vo   = v(vo)[last]
+let conducting_vref = v(vref)[last]
+.include $ROOT/benches/lib/conducting.spi
+let match_vo_wave   = v(vo)
+let match_vref_wave = v(vref)
+let match_vo_op     = $vo_dc_top
+let match_vref_op   = $vref_dc_top
+let match_band      = 0.01
+.include $ROOT/benches/lib/op_match.spi
+let reached = conducting_ok * match_ok
+set reached_ramp_1u = "$&reached"
 
 alter @vsup[pwl] = [ 0 0 100u 3.3 ]
 tran 1u 6m 0 10u
 let peak = vecmax(v(vo))
-let idd_end = -i(vsup)[length(time) - 1]
+let last = length(time) - 1
+let idd_end = -i(vsup)[last]
 set vo_max_ramp_100u = "$&peak"
 set idd_ramp_100u    = "$&idd_end"
-let settle_wave  = v(vo)
-let settle_final = $vo_dc_top
-let settle_from  = 100u
-let settle_band  = 0.01
-.include $ROOT/benches/lib/settle.spi
-set reached_ramp_100u = "$&settle_ok"
 
+let conducting_idd  = idd_end
+let conducting_vo   = v(vo)[last]
+let conducting_vref = v(vref)[last]
+.include $ROOT/benches/lib/conducting.spi
+let match_vo_wave   = v(vo)
+let match_vref_wave = v(vref)
+let match_vo_op     = $vo_dc_top
+let match_vref_op   = $vref_dc_top
+let match_band      = 0.01
+.include $ROOT/benches/lib/op_match.spi
+let reached = conducting_ok * match_ok
+set reached_ramp_100u = "$&reached"
+
+* The dip starts from the transient's own op at the corner's supply, which
+* must conduct as well.
 let high = vdd_nominal
 set high = "$&high"
 alter @vsup[pwl] = [ 0 $high 1m $high 1.1m 0.8 2.1m 0.8 2.2m $high ]
 tran 1u 8m 0 10u
 let peak = vecmax(v(vo))
+let last = length(time) - 1
 let idd_start = -i(vsup)[0]
-let idd_end = -i(vsup)[length(time) - 1]
+let idd_end = -i(vsup)[last]
 set vo_max_dip    = "$&peak"
 set idd_dip_start = "$&idd_start"
 set idd_dip       = "$&idd_end"
-let settle_wave  = v(vo)
-let settle_final = $vo_dc_nominal
-let settle_from  = 2.2m
-let settle_band  = 0.01
-.include $ROOT/benches/lib/settle.spi
-set reached_dip = "$&settle_ok"
 
-echo "vo_max_dc_v = $vo_max_dc"
-echo "vo_max_ramp_1u_v = $vo_max_ramp_1u"
-echo "vo_max_ramp_100u_v = $vo_max_ramp_100u"
-echo "vo_max_dip_v = $vo_max_dip"
-echo "idd_end_ramp_1u = $idd_ramp_1u"
-echo "idd_end_ramp_100u = $idd_ramp_100u"
-echo "idd_start_dip = $idd_dip_start"
-echo "idd_end_dip = $idd_dip"
-echo "headroom: records within 1% of the sweep's VO at their end: ramp 1u $reached_ramp_1u, ramp 100u $reached_ramp_100u, dip $reached_dip"
+let conducting_idd  = idd_start
+let conducting_vo   = v(vo)[0]
+let conducting_vref = v(vref)[0]
+.include $ROOT/benches/lib/conducting.spi
+let started = conducting_ok
+
+let conducting_idd  = idd_end
+let conducting_vo   = v(vo)[last]
+let conducting_vref = v(vref)[last]
+.include $ROOT/benches/lib/conducting.spi
+let match_vo_wave   = v(vo)
+let match_vref_wave = v(vref)
+let match_vo_op     = $vo_dc_nominal
+let match_vref_op   = $vref_dc_nominal
+let match_band      = 0.01
+.include $ROOT/benches/lib/op_match.spi
+let reached = started * conducting_ok * match_ok
+set reached_dip = "$&reached"
+
+echo "headroom: records conducting and on the sweep's VO and VREF at their end: ramp 1u $reached_ramp_1u, ramp 100u $reached_ramp_100u, dip $reached_dip"
+if $sweep_ok gt 0
+  echo "vo_max_dc_v = $vo_max_dc"
+end
+if $reached_ramp_1u gt 0
+  echo "vo_max_ramp_1u_v = $vo_max_ramp_1u"
+  echo "idd_end_ramp_1u = $idd_ramp_1u"
+end
+if $reached_ramp_100u gt 0
+  echo "vo_max_ramp_100u_v = $vo_max_ramp_100u"
+  echo "idd_end_ramp_100u = $idd_ramp_100u"
+end
+if $reached_dip gt 0
+  echo "vo_max_dip_v = $vo_max_dip"
+  echo "idd_start_dip = $idd_dip_start"
+  echo "idd_end_dip = $idd_dip"
+end
 
 * -----------------------------------------------------------------------------
 * Highest VO over the sweep and the records
@@ -157,13 +231,11 @@ if $vo_max_dip gt vo_max_v
   let vo_max_v = $vo_max_dip
 end
 
-let conducting = ($idd_low gt 0.4e-9) and ($idd_ramp_1u gt 0.4e-9) and ($idd_ramp_100u gt 0.4e-9)
-let conducting = conducting and ($idd_dip_start gt 0.4e-9) and ($idd_dip gt 0.4e-9)
-let reached    = ($reached_ramp_1u gt 0) and ($reached_ramp_100u gt 0) and ($reached_dip gt 0)
-if conducting and reached
+let counted = ($sweep_ok gt 0) and ($reached_ramp_1u gt 0) and ($reached_ramp_100u gt 0) and ($reached_dip gt 0)
+if counted
   echo "vo_max_v = $&vo_max_v"
 else
-  echo "loop not conducting, or a record not back on the sweep's VO: no VO ceiling"
+  echo "headroom: the sweep or a record not conducting, or a record not back on the sweep's VO and VREF: no VO ceiling"
 end
 .endc
 .end

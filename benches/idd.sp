@@ -46,11 +46,16 @@ meas tran idd_sink avg i(vsup) from=7m to=8m
 let idd_avg = -idd_sink
 print idd_avg
 
-if idd_avg gt 0.4e-9
+* conduction at the record's end
+let last            = length(time) - 1
+let conducting_idd  = idd_avg
+let conducting_vo   = v(xdut.vo)[last]
+let conducting_vref = v(vref)[last]
+.include $ROOT/benches/lib/conducting.spi
+
+if conducting_ok
   let idd_na = idd_avg * 1e9
   echo "idd_na = $&idd_na"
-else
-  echo "loop not conducting: mean supply current $&idd_avg A over the last 1 ms"
 end
 .endc
 .end

@@ -18,7 +18,7 @@ cload vref  0  2p
 xfol  vdd 0 vbp vdd 0 0 0  fagra_follower
 
 * The loop has a zero-current solution, so start the solver near the
-* conducting state and check the supply current and VO at every point.
+* conducting state.
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 
 .control
@@ -34,11 +34,13 @@ wrdata vref_vdd.txt v(vref) v(vo)
 let idd = -i(vdd)
 print idd
 
-* conduction check: the supply current and, since an armed kick draws
-* nanoamps in the zero-current state, VO clear of VREF at every point
-let idd_low = vecmin(idd)
-let gap_low = vecmin(v(vo) - v(vref))
-if (idd_low > 0.4e-9) and (gap_low > 0.2)
+* conduction at every point
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+
+if conducting_ok
   let box_wave = v(vref)
   let box_span = 1.7
   .include $ROOT/benches/lib/box_spread.spi
@@ -46,8 +48,6 @@ if (idd_low > 0.4e-9) and (gap_low > 0.2)
     let ls = box_spread * 100
     echo "ls_pct_per_v = $&ls"
   end
-else
-  echo "loop not conducting: lowest supply current $&idd_low A, lowest VO - VREF $&gap_low V"
 end
 .endc
 .end

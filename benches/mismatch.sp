@@ -26,13 +26,16 @@ op
 let idd = -i(vdd)
 print idd
 
-if idd gt 0.4e-9
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+
+if conducting_ok
   let vref_v = v(vref)
   let vo_v   = v(vo)
   echo "vref_v = $&vref_v"
   echo "vo_v = $&vo_v"
-else
-  echo "loop not conducting: supply current $&idd A"
 end
 .endc
 .end

@@ -28,12 +28,12 @@ set num_threads=1
 op
 let idd = -i(vdd)
 print idd
-set idd_op = "$&idd"
 
-* An armed kick draws nanoamps in the zero-current state, so VO must stand
-* clear of VREF as well.
-let vo_gap = v(vo) - v(vref)
-set vo_gap_op = "$&vo_gap"
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+set conducting_op = "$&conducting_ok"
 
 * -----------------------------------------------------------------------------
 * Noise
@@ -55,15 +55,13 @@ setplot noise2
 let noise_total = onoise_total
 print noise_total
 
-if ($idd_op gt 0.4e-9) and ($vo_gap_op gt 0.2)
+if $conducting_op gt 0
   if (noise_total gt 0) and ($density_low gt $density_high)
     let vref_noise_uvrms = noise_total * 1e6
     echo "vref_noise_uvrms = $&vref_noise_uvrms"
   else
     echo "no noise figure: total $&noise_total V, density $density_low to $density_high V/rtHz"
   end
-else
-  echo "loop not conducting at the op: supply current $idd_op A"
 end
 .endc
 .end

@@ -28,12 +28,12 @@ set num_threads=1
 op
 let idd = -i(vdd)
 print idd
-set idd_op = "$&idd"
 
-* An armed kick draws nanoamps in the zero-current state, so VO must stand
-* clear of VREF as well.
-let vo_gap = v(vo) - v(vref)
-set vo_gap_op = "$&vo_gap"
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+set conducting_op = "$&conducting_ok"
 
 * -----------------------------------------------------------------------------
 * Rejection
@@ -51,7 +51,7 @@ let gain_10khz = 1
 meas ac gain_100hz find vdb(vref) at=100
 meas ac gain_10khz find vdb(vref) at=10k
 
-if ($idd_op gt 0.4e-9) and ($vo_gap_op gt 0.2)
+if $conducting_op gt 0
   if (gain_100hz lt 0) and (gain_10khz lt 0)
     let psrr_100hz_db = -gain_100hz
     let psrr_10khz_db = -gain_10khz
@@ -60,8 +60,6 @@ if ($idd_op gt 0.4e-9) and ($vo_gap_op gt 0.2)
   else
     echo "no rejection figure: VREF gain from the supply not measured or above 0 dB"
   end
-else
-  echo "loop not conducting at the op: supply current $idd_op A"
 end
 .endc
 .end

@@ -41,9 +41,14 @@ set num_threads=1
 op
 let idd = -i(vsup)
 print idd
-set idd_op  = "$&idd"
 set vo_op   = "$&v(vo)"
 set vref_op = "$&v(vref)"
+
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+set conducting_op = "$&conducting_ok"
 
 * -----------------------------------------------------------------------------
 * Dip and return
@@ -62,7 +67,15 @@ print idd_end
 * -----------------------------------------------------------------------------
 * Settling of VO and VREF from the supply's return
 * -----------------------------------------------------------------------------
-if $idd_op gt 0.4e-9
+* The op must be the state that the record ends in, as well as conducting.
+let match_vo_wave   = v(vo)
+let match_vref_wave = v(vref)
+let match_vo_op     = $vo_op
+let match_vref_op   = $vref_op
+let match_band      = 0.01
+.include $ROOT/benches/lib/op_match.spi
+
+if ($conducting_op gt 0) and (match_ok gt 0)
   let settle_from = up + edge + dip + back
   let settle_band = 0.01
 
@@ -81,7 +94,7 @@ if $idd_op gt 0.4e-9
     echo "restart_ms = $&restart_ms"
   end
 else
-  echo "loop not conducting at the op: supply current $idd_op A"
+  echo "no restart time: the op does not conduct, or is not the state the record ends in"
 end
 .endc
 .end

@@ -32,12 +32,12 @@ set num_threads=1
 op
 let idd = -i(vdd)
 print idd
-set idd_op = "$&idd"
 
-* An armed kick draws nanoamps in the zero-current state, so VO must stand
-* clear of VREF as well.
-let vo_gap = v(vo) - v(vref)
-set vo_gap_op = "$&vo_gap"
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+set conducting_op = "$&conducting_ok"
 
 * -----------------------------------------------------------------------------
 * Return ratio
@@ -52,14 +52,12 @@ ac dec 20 0.01 100meg
 let rr_ti = -i(vprobe) / (i(vprobe) + 1)
 .include $ROOT/benches/lib/return_ratio.spi
 
-if ($idd_op gt 0.4e-9) and ($vo_gap_op gt 0.2)
+if $conducting_op gt 0
   if rr_ok
     echo "loop_gain_db = $&rr_dc_db"
     echo "unity_gain_hz = $&rr_ugf"
     echo "phase_margin_deg = $&rr_pm"
   end
-else
-  echo "loop not conducting at the op: supply current $idd_op A"
 end
 .endc
 .end

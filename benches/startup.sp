@@ -33,9 +33,14 @@ set num_threads=1
 op
 let idd = -i(vsup)
 print idd
-set idd_op  = "$&idd"
 set vo_op   = "$&v(vo)"
 set vref_op = "$&v(vref)"
+
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+set conducting_op = "$&conducting_ok"
 
 * -----------------------------------------------------------------------------
 * Ramp
@@ -50,7 +55,15 @@ print idd_end
 * -----------------------------------------------------------------------------
 * Settling of VO and VREF
 * -----------------------------------------------------------------------------
-if $idd_op gt 0.4e-9
+* The op must be the state that the record ends in, as well as conducting.
+let match_vo_wave   = v(vo)
+let match_vref_wave = v(vref)
+let match_vo_op     = $vo_op
+let match_vref_op   = $vref_op
+let match_band      = 0.01
+.include $ROOT/benches/lib/op_match.spi
+
+if ($conducting_op gt 0) and (match_ok gt 0)
   let settle_from = ramp
   let settle_band = 0.01
 
@@ -69,7 +82,7 @@ if $idd_op gt 0.4e-9
     echo "start_ms = $&start_ms"
   end
 else
-  echo "loop not conducting at the op: supply current $idd_op A"
+  echo "no start time: the op does not conduct, or is not the state the record ends in"
 end
 .endc
 .end

@@ -32,9 +32,13 @@ wrdata vref_temp.txt v(vref)
 let idd = -i(vdd)
 print idd
 
-* conduction check
-let idd_low = vecmin(idd)
-if idd_low > 0.4e-9
+* conduction at every temperature
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include $ROOT/benches/lib/conducting.spi
+
+if conducting_ok
   let box_wave = v(vref)
   let box_span = 70
   .include $ROOT/benches/lib/box_spread.spi
@@ -42,8 +46,6 @@ if idd_low > 0.4e-9
     let tc = box_spread * 1e6
     echo "tc_ppm_per_c = $&tc"
   end
-else
-  echo "loop not conducting: lowest supply current $&idd_low A"
 end
 .endc
 .end

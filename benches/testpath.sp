@@ -74,9 +74,14 @@ echo "testpath: supply current $&idd_na nA, VO $&vo_off V, VREF $&vref_off V wit
 meas tran pad_vo   find v(pad) at=$&sample_vo
 meas tran pad_vref find v(pad) at=$&sample_vref
 
-* A reference that has not started gives a pad equal to a dead node; the
-* loop must conduct and hold VO 0.3 V above VREF before an error is printed.
-if (idd_na gt 0.4) and (vo_off - vref_off ge 0.3)
+* A reference that has not started gives a pad equal to a dead node, so the
+* loop must conduct before an error is printed.
+let conducting_idd  = -idd_off
+let conducting_vo   = vo_off
+let conducting_vref = vref_off
+.include $ROOT/benches/lib/conducting.spi
+
+if conducting_ok
   let pad_sample = pad_vo
   let pad_node   = vo_off
   .include $ROOT/benches/lib/pad_error.spi
@@ -151,8 +156,6 @@ if (idd_na gt 0.4) and (vo_off - vref_off ge 0.3)
       echo "testpath: a pad step was not measured or had not settled, no overshoot or settling figure"
     end
   end
-else
-  echo "reference not started with test mode off: no figure"
 end
 .endc
 .end

@@ -90,7 +90,12 @@ echo "top: before the ripple VO $&vo_ref V, VREF $&vref_ref V, supply $&idd_ref 
 
 * A started reference conducts and holds VO at least 0.3 V above VREF; the
 * low-current state that a failed start leaves has VO close to VREF.
-if (idd_ref < 0.4e-9) or (vo_ref - vref_ref < 0.3)
+let conducting_idd  = idd_ref
+let conducting_vo   = vo_ref
+let conducting_vref = vref_ref
+.include $ROOT/benches/lib/conducting.spi
+let started = conducting_ok
+if started eq 0
   let failures = failures + 1
   echo "top: reference not started"
 end
@@ -257,18 +262,22 @@ let idd = idd_ref * 1e9
 let vref_v = vref_ref
 let vo_v   = vo_ref
 
-echo "vref_v = $&vref_v"
-echo "vo_v = $&vo_v"
-echo "idd_na = $&idd"
-echo "vref_hold_error_pct = $&vref_hold_error"
-if ceiling_ok
-  let vref_excursion = vref_swing * 1000
-  echo "vo_max_v = $&vo_peak"
-  echo "vo_above_vref_min_v = $&headroom_low"
-  echo "vref_test_excursion_mv = $&vref_excursion"
-end
-if tail_ok
-  echo "follower_tail_na = $&tail_low"
+* Every figure needs a started core: a dead record's VO stays low under any
+* ceiling, and the others are read against its test-off values.
+if started
+  echo "vref_v = $&vref_v"
+  echo "vo_v = $&vo_v"
+  echo "idd_na = $&idd"
+  echo "vref_hold_error_pct = $&vref_hold_error"
+  if ceiling_ok
+    let vref_excursion = vref_swing * 1000
+    echo "vo_max_v = $&vo_peak"
+    echo "vo_above_vref_min_v = $&headroom_low"
+    echo "vref_test_excursion_mv = $&vref_excursion"
+  end
+  if tail_ok
+    echo "follower_tail_na = $&tail_low"
+  end
 end
 echo "failures = $&failures"
 .endc
