@@ -38,11 +38,11 @@ VO_STEP      = 0.005
 VDD_CENTRE   = 2.45
 TEMP_CENTRE  = 35.0
 
-# conduction, as benches/line.sp and benches/testpath.sp
-IDD_MIN      = 0.4e-9
+# stage 2 driven from a source on VO; the core's own decks are guarded by
+# benches/lib/conducting.spi
 GAP_MIN      = 0.2
-TEST_GAP_MIN = 0.3
 STAGE2_MIN   = 0.4e-9
+GUARD        = ROOT / "benches/lib/conducting.spi"
 
 # -----------------------------------------------------------------------------
 # Test-path frames
@@ -117,7 +117,15 @@ set wr_singlescale
 set wr_vecnames
 dc vdd {VDD_LOW} {VDD_HIGH} {VDD_STEP}
 let idd = -i(vdd)
-wrdata stage1_{tag(celsius)}.txt v(vo) v(vref) idd
+
+* table only from a conducting sweep
+let conducting_idd  = idd
+let conducting_vo   = v(vo)
+let conducting_vref = v(vref)
+.include {GUARD}
+if conducting_ok
+  wrdata stage1_{tag(celsius)}.txt v(vo) v(vref) idd
+end
 .endc
 """
     return core_deck(f"stage 1 at {celsius:g} C", header, netlist, celsius, body)
@@ -192,7 +200,18 @@ set wr_singlescale
 set wr_vecnames
 tran 1u {START + f["stop"]:.10g}
 let idd = -i(vsup)
-wrdata testpath.txt v(pad) v(xdut.vo) v(vref) idd
+
+* table only from a reference started with test mode off
+meas tran vo_off   find v(xdut.vo) at={START + f["off"]:.10g}
+meas tran vref_off find v(vref)    at={START + f["off"]:.10g}
+meas tran idd_off  find idd        at={START + f["off"]:.10g}
+let conducting_idd  = idd_off
+let conducting_vo   = vo_off
+let conducting_vref = vref_off
+.include {GUARD}
+if conducting_ok
+  wrdata testpath.txt v(pad) v(xdut.vo) v(vref) idd
+end
 .endc
 .end
 """
@@ -235,11 +254,13 @@ def checked(run, name, names, **limits):
 # =============================================================================
 # Transistor records
 # =============================================================================
-def check_stage1(celsius, table):
-    for v, vo, vref, idd in zip(table["v-sweep"], table["v(vo)"], table["v(vref)"], table["idd"]):
-        if idd <= IDD_MIN or vo - vref <= GAP_MIN:
-            raise BenchError(f"stage 1 at {celsius:g} C, {v:.2f} V: loop not conducting "
-                             f"(supply current {idd * 1e9:.3g} nA, VO - VREF {vo - vref:.3f} V)")
+def check_conducting(run, name):
+    """A core deck writes its table only when the conduction guard passes."""
+    if (run / f"{name}.txt").is_file():
+        return
+    lines = (run / f"{name}.log").read_text(errors="replace").splitlines()
+    reasons = [line for line in lines if line.startswith(("loop not conducting", "conducting:"))]
+    raise BenchError(f"{name}: {reasons[0] if reasons else 'no table and no guard message'}")
 
 
 def check_stage2(celsius, table):
@@ -261,9 +282,6 @@ def fit_testpath(table, vo_dc, vref_dc):
     at = lambda wave, when: fit.value_at(t, wave, when)       # noqa: E731
 
     vo_off, vref_off, idd_off = at(vo, f["off"]), at(vref, f["off"]), at(idd, f["off"])
-    if idd_off <= IDD_MIN or vo_off - vref_off < TEST_GAP_MIN:
-        raise BenchError(f"test path: reference not started with test mode off "
-                         f"(supply current {idd_off * 1e9:.3g} nA, VO {vo_off:.4f} V, VREF {vref_off:.4f} V)")
 
     sample_vo, sample_vref = f["vo_on"] + SAMPLE_DELAY, f["vref_on"] + SAMPLE_DELAY
     pad_vo, pad_vref = at(pad, sample_vo), at(pad, sample_vref)
@@ -423,9 +441,9 @@ def bench():
         stage1 = {}
         for c, job in first.items():
             job.result()
+            check_conducting(run, f"stage1_{tag(c)}")
             stage1[c] = checked(run, f"stage1_{tag(c)}", ["v-sweep", "v(vo)", "v(vref)", "idd"],
                                 first=VDD_LOW, last=VDD_HIGH)
-            check_stage1(c, stage1[c])
 
         vo_all = [v for c in temps for v in stage1[c]["v(vo)"]]
         low  = VO_STEP * int((min(vo_all) - VO_MARGIN) / VO_STEP)
@@ -439,6 +457,7 @@ def bench():
             check_stage2(c, stage2[c])
         testpath.result()
 
+    check_conducting(run, "testpath")
     transient = checked(run, "testpath", ["time", "v(pad)", "v(xdut.vo)", "v(vref)", "idd"],
                         last=START + FRAMES["stop"])
     transient["time"] = [t - START for t in transient["time"]]
