@@ -1,7 +1,10 @@
 # =============================================================================
 # fagra_core.py  Drawn core of stage 1, kick and stage 2
 # =============================================================================
+import itertools
+import math
 import os
+import random
 import sys
 from collections import defaultdict
 
@@ -26,13 +29,17 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # -----------------------------------------------------------------------------
 # Kit layers (GDS layer, datatype)
 # -----------------------------------------------------------------------------
+ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
 CONT        = (6, 0)
 METAL1      = (8, 0)
 METAL2      = (10, 0)
+PSD         = (14, 0)
 VIA1        = (19, 0)
 VIA2        = (29, 0)
 METAL3      = (30, 0)
+VIA3        = (49, 0)
+METAL4      = (50, 0)
 METAL3_PIN  = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL       = (31, 0)
@@ -40,9 +47,102 @@ THICK_OXIDE = (44, 0)
 METAL5      = (67, 0)
 TOPMETAL1   = (126, 0)
 
-PORTS     = ["vdd", "vss", "vss2", "vo", "vref", "vbp", "loop_out", "loop_in"]
-FOLLOWERS = ["vbp", "loop_out", "loop_in"]
-SPINES    = ["loop_in", "loop_out", "vbp", "vdd", "vss", "vss2", "vref", "vo"]
+PORTS = ["vdd", "vss", "vss2", "vo", "vref", "vbp", "loop_out", "loop_in"]
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+# Sizes follow cells/: w is the device's total width, fingers its ng, so a
+# finger is w / fingers wide. Every finger is drawn as one unit on its own
+# diffusion.
+# device   kind      w (um)  l (um)  fingers  drain       gate       source
+DEVICES = {
+    "XLV":  ("nmos",    150.0,  10.0,   12,      "vo",       "vref",    "vref"),
+    "XRL":  ("nmos",    75.0,   10.0,   6,       "vo",       "kick",    "kick"),
+    "XHV":  ("nmosHV",  70.0,   10.0,   8,       "vref",     "vref",    "vss2"),
+    "XRH":  ("nmosHV",  35.0,   10.0,   4,       "kick",     "kick",    "vss"),
+    "XMN":  ("nmosHV",  35.0,   10.0,   4,       "vbp",      "kick",    "vss"),
+    "XS3":  ("nmosHV",  35.0,   10.0,   4,       "n0",       "n0",      "vss"),
+    "XS1":  ("nmosHV",  40.0,   2.0,    4,       "vg",       "vg",      "n1"),
+    "XSN":  ("nmosHV",  20.0,   2.0,    2,       "loop_out", "vg",      "vo"),
+    "XPD":  ("pmosHV",  2.0,    10.0,   2,       "vbp",      "vbp",     "vdd"),
+    "XPG":  ("pmosHV",  2.0,    10.0,   2,       "vg",       "vbp",     "vdd"),
+    "XPS":  ("pmosHV",  1.0,    10.0,   1,       "loop_out", "vbp",     "vdd"),
+    "XPM":  ("pmosHV",  2.0,    10.0,   2,       "sense",    "vbp",     "vdd"),
+    "XPP":  ("pmosHV",  10.0,   1.0,    1,       "vo",       "loop_in", "vdd"),
+    "XPU":  ("pmosHV",  20.0,   0.45,   2,       "trig",     "vdd",     "vdd"),
+    "XKL":  ("nmos",    150.0,  10.0,   12,      "limit",    "kick",    "kick"),
+    "XS2":  ("nmos",    1.0,    10.0,   1,       "n1",       "n1",      "nm"),
+    "XS4":  ("nmos",    1.0,    10.0,   1,       "nm",       "nm",      "n0"),
+    "XTH":  ("nmos",    10.0,   10.0,   1,       "sense",    "vss",     "vss"),
+    "XND":  ("nmosHV",  3.0,    10.0,   1,       "sense",    "sense",   "vss"),
+    "XNO":  ("nmosHV",  1.0,    10.0,   1,       "trig",     "sense",   "vss"),
+    "XMK1": ("nmosHV",  0.3,    10.0,   1,       "vdd",      "trig",    "k1"),
+    "XMK2": ("nmosHV",  0.3,    10.0,   1,       "k1",       "trig",    "k2"),
+    "XMK3": ("nmosHV",  0.3,    10.0,   1,       "k2",       "trig",    "k3"),
+    "XMK4": ("nmosHV",  0.3,    10.0,   1,       "k3",       "trig",    "limit"),
+}
+
+# device   side (um)  top plate  bottom plate
+CAPACITORS = [
+    ("XCC",  30.0,      "loop_in", "vdd"),
+    ("XCK",  12.0,      "trig",    "vdd"),
+    ("XCG",  8.0,       "vg",      "vss"),
+]
+
+# -----------------------------------------------------------------------------
+# Track roles
+# -----------------------------------------------------------------------------
+# Nets that jump with the supply never lie beside the quiet nodes: a vss
+# track stands between them in every channel and in the spine bus.
+AGGRESSORS = ["vdd", "trig", "kick"]
+VICTIMS    = ["vg", "vref", "vo"]
+# VBP and the loop must follow a supply edge, so they go beside vdd, and an
+# n-well on VDD lies under them wherever they cross the substrate.
+SHIELDED   = ["loop_in", "loop_out", "vbp"]
+
+# -----------------------------------------------------------------------------
+# Blocks
+# -----------------------------------------------------------------------------
+# Each block is a stack of rows, channels and tap strips inside its own tap
+# ring, listed top to bottom. A row faces the channel it routes into ("down"
+# or "up"). A matched row holds part of a common-centroid set, whose order is
+# generated below; a listed row holds the units given, left to right.
+# Matched sets spread their units over every row that names them, and each
+# set's rows must lie symmetric about the block's centre.
+# Fillers take the cells left over in pairs through the centre, so they share
+# the centroid but not the second moments.
+MATCHED = {
+    # set        devices                       second moments equal  fillers
+    "vref_lv":   (["XLV", "XRL"],              True,                 []),
+    "vref_hv":   (["XHV", "XRH", "XMN"],       True,                 ["XS3"]),
+    "sense":     (["XS1", "XSN"],              True,                 []),
+    # XPS is a single unit on the centre, so only centroids can agree
+    "mirror":    (["XPD", "XPG", "XPS", "XPM"], False,               []),
+}
+
+BLOCKS = [
+    # name       side     well  end dummies  inner dummy pairs  stack
+    ("stage2",   "left",  "p",  1,           0,
+     [("row", "vref_lv", "down"), "channel", ("row", "vref_hv", "up"), "tap",
+      ("row", "vref_hv", "down"), "channel", ("row", "vref_lv", "up")]),
+    ("mirror",   "left",  "n",  1,           0,
+     [("row", "mirror", "down"), "channel", ("row", ["XPU", "XPU", "XPP"], "up")]),
+    ("kick",     "right", "p",  0,           0,
+     [("row", ["XKL", "XKL", "XKL", "XTH"], "down"), "channel",
+      ("row", ["XKL", "XKL", "XKL", "XS2"], "up"), "tap",
+      ("row", ["XKL", "XKL", "XKL", "XS4"], "down"), "channel",
+      ("row", ["XKL", "XKL", "XKL", "dummy"], "up")]),
+    ("sense",    "right", "p",  1,           1,
+     [("row", ["XND", "XNO", "XMK1", "XMK2", "XMK3", "XMK4"], "down"), "channel",
+      ("row", "sense", "up")]),
+]
+
+# Capacitors over the kick block, whose devices match nothing: the row (top
+# down) that their plates' stubs cross, and the plate's distance from the
+# block's edge on the bus side
+CAPACITOR_PLACES = {"XCC": (0, 5.5), "XCK": (2, 5.5), "XCG": (3, 5.5)}
+CAPACITOR_BLOCK  = "kick"
 
 # -----------------------------------------------------------------------------
 # Dimensions (um)
@@ -51,152 +151,239 @@ STRIP        = 0.15   # source and drain contacts from the diffusion edge
 GATE_START   = 0.34   # gate edge from the diffusion edge
 ENDS         = 0.68   # diffusion beyond the gate, both ends together
 CUT          = 0.16   # contact
+CUT_PITCH    = 0.36
 CUT_END      = 0.05   # Metal1 beyond a contact or via, M1.c1 and V1.c1
 VIA          = 0.19   # Via1 and Via2
 LINE         = 0.21   # Metal1 riser, a Via1 with 0.01 each side
-TAP_WIDTH    = 1.0    # NBL.a asks 1 um for ntap1
-TAP_RISER    = 0.30
-GAP          = 1.0    # unit diffusion to tap diffusion
-POLY_PAD     = 0.62   # gate poly above the diffusion
-GATE_CUT     = 0.30   # gate contact above the diffusion, Cnt.e with margin
-TIE_LOW      = 0.90   # gate tie above the diffusion
+UNIT_GAP     = 0.62   # diffusion to diffusion inside a row
+POLY_PAD     = 0.62   # gate poly beyond the diffusion
+GATE_CUT     = 0.30   # gate contact beyond the diffusion, Cnt.e with margin
+TIE_LOW      = 0.90   # gate tie beyond the diffusion
 TIE_HEIGHT   = 0.25
-TRACKS_ABOVE = 2.0    # first track above the tallest unit
-TRACK        = 0.50
-TRACK_PITCH  = 1.20
-SPINE        = 0.60
-SPINE_PITCH  = 1.60
-SPINE_ROOM   = 24     # spines left of the rows
-ROW_GAP      = 5.0
-WELL_MARGIN  = 1.0
-CAP_SPACE    = 8.0
+ZONE         = 1.75   # diffusion edge to the first track's edge
+TRACK        = 0.30
+TRACK_PITCH  = 0.80
+TAP          = 1.00   # tap strip and ring bar width
+TAP_GAP      = 0.70   # diffusion to tap diffusion
+RING_GAP     = 0.90   # ring to a channel's last track
+TGO_MARGIN   = 0.60   # thick oxide beyond hv diffusion and its taps
+NWELL_MARGIN = 0.80   # n-well beyond p+ diffusion and the n+ ring
 SHIELD_EDGE  = 0.40   # n-well beyond the shielded tracks
-SHIELD_LEFT  = 0.20   # n-well's left edge, under the first spines
-SHIELD_SPINE = 5.00   # right edge of the n-well under the vbp and loop spines
-SHIELD_TIE_X = 7.00   # n-well tie, left of the rows' tracks' taps
+RISER_ROOM   = 0.42   # riser to riser, centres: Via1 0.19 and V1.b 0.22
+SPINE        = 0.40
+SPINE_PITCH  = 0.90
+BUS_MARGIN   = 2.20   # block ring to the first or last spine
+BLOCK_GAP    = 2.00   # between blocks of one column
+GUARD_GAP    = 1.50   # guard ring to the blocks and spines
 PLATE_MARGIN = 0.60   # Metal5 plate beyond the MIM
-CAP_TRACKS   = 3.0    # first capacitor track above the plates
-CAP_PITCH    = 2.40   # capacitor tracks, room for the TopMetal1 pads
 PAD_HALF     = 0.82   # TopMetal1 pad of the via stack, half width
 STACK_HALF   = 0.35   # Metal2 to Metal5 pads of the via stack, half width
 
-# picture, pixels
-PICTURE_WIDTH = 1200
+SHIFTS = [0.0] + [sign * 0.25 * k for k in range(1, 25) for sign in (1, -1)]
+
+MOMENT_TOLERANCE = 0.02   # relative spread of second moments the generator accepts
+SEARCH_LIMIT     = 200000
+SEARCH_SEED      = 1
+
+PICTURE_WIDTH = 1400
+
 
 # -----------------------------------------------------------------------------
-# Matched arrays, left to right, end dummies D
+# Units
 # -----------------------------------------------------------------------------
-# Every letter is one unit finger. Each device's units share the array's
-# centroid, checked below before anything is drawn. Every unit and dummy sits
-# on its own diffusion with every terminal tied: an lv dummy sharing a VO
-# drain would conduct as one more stage-2 unit.
-LV_ORDER   = "DKLKRLKLRLKLRKLKD"
-HV_ORDER   = "DMRFHHHHRMHFFMHFHRRRHMHFMMHFRHHHHMRFD"
-PMOS_ORDER = "DMGPSPGMD"
+class Unit:
+    """One finger: device name, PCell kind, finger width, length and nets."""
 
-# letter   device   unit kind  w (um)  l (um)  source    gate     drain
-LV_UNITS = {
-    "L": ("XLV",   "nmos",    25.0,   10.0,   "vref",   "vref",  "vo"),
-    "R": ("XRL",   "nmos",    25.0,   10.0,   "kick",   "kick",  "vo"),
-    "K": ("XKL",   "nmos",    25.0,   10.0,   "kick",   "kick",  "limit"),
-    "D": ("dummy", "nmos",    25.0,   10.0,   "vss",    "vss",   "vss"),
-}
-HV_UNITS = {
-    "H": ("XHV",   "nmosHV",  5.0,    10.0,   "vss2",   "vref",  "vref"),
-    "R": ("XRH",   "nmosHV",  5.0,    10.0,   "vss",    "kick",  "kick"),
-    "M": ("XMN",   "nmosHV",  5.0,    10.0,   "vss",    "kick",  "vbp"),
-    "F": ("XS3",   "nmosHV",  5.0,    10.0,   "vss",    "n0",    "n0"),
-    "D": ("dummy", "nmosHV",  5.0,    10.0,   "vss",    "vss",   "vss"),
-}
-PMOS_UNITS = {
-    "P": ("XPD",   "pmosHV",  1.0,    10.0,   "vdd",    "vbp",   "vbp"),
-    "G": ("XPG",   "pmosHV",  1.0,    10.0,   "vdd",    "vbp",   "vg"),
-    "S": ("XPS",   "pmosHV",  1.0,    10.0,   "vdd",    "vbp",   "loop_out"),
-    "M": ("XPM",   "pmosHV",  1.0,    10.0,   "vdd",    "vbp",   "sense"),
-    "D": ("dummy", "pmosHV",  1.0,    10.0,   "vdd",    "vdd",   "vdd"),
-}
+    def __init__(self, device):
+        self.device = device
+        if device == "dummy":
+            self.kind = None
+            return
+        kind, width, length, fingers, drain, gate, source = DEVICES[device]
+        self.kind, self.length = kind, length
+        self.width = round(width / fingers, 6)
+        self.drain, self.gate, self.source = drain, gate, source
+        if abs(self.width * 100 - round(self.width * 100)) > 1e-6:
+            raise SystemExit(f"{device} has a {self.width} um finger off the 10 nm grid")
+
+    def as_dummy_of(self, other):
+        """A dummy the size of another unit, every terminal on its well's supply."""
+        tie = "vdd" if other.kind.startswith("pmos") else "vss"
+        self.kind, self.width, self.length = other.kind, other.width, other.length
+        self.drain = self.gate = self.source = tie
+        return self
+
+    @property
+    def span(self):
+        return self.length + ENDS
+
+    def nets(self):
+        return {self.drain, self.gate, self.source}
+
+
+def dummy_like(unit):
+    return Unit("dummy").as_dummy_of(unit)
+
 
 # -----------------------------------------------------------------------------
-# Other devices, one unit finger per line
+# Common-centroid order
 # -----------------------------------------------------------------------------
-# device   unit kind  w (um)  l (um)  source    gate      drain
-HV_NMOS = [
-    ("XS1",  "nmosHV",  10.0,   2.0,    "n1",     "vg",     "vg"),
-    ("XS1",  "nmosHV",  10.0,   2.0,    "n1",     "vg",     "vg"),
-    ("XS1",  "nmosHV",  10.0,   2.0,    "n1",     "vg",     "vg"),
-    ("XS1",  "nmosHV",  10.0,   2.0,    "n1",     "vg",     "vg"),
-    ("XSN",  "nmosHV",  10.0,   2.0,    "vo",     "vg",     "loop_out"),
-    ("XSN",  "nmosHV",  10.0,   2.0,    "vo",     "vg",     "loop_out"),
-    ("XND",  "nmosHV",  3.0,    10.0,   "vss",    "sense",  "sense"),
-    ("XNO",  "nmosHV",  1.0,    10.0,   "vss",    "sense",  "trig"),
-    ("XMK1", "nmosHV",  0.3,    10.0,   "k1",     "trig",   "vdd"),
-    ("XMK2", "nmosHV",  0.3,    10.0,   "k2",     "trig",   "k1"),
-    ("XMK3", "nmosHV",  0.3,    10.0,   "k3",     "trig",   "k2"),
-    ("XMK4", "nmosHV",  0.3,    10.0,   "limit",  "trig",   "k3"),
-]
-LV_NMOS = [
-    ("XS2",  "nmos",    1.0,    10.0,   "nm",     "n1",     "n1"),
-    ("XS4",  "nmos",    1.0,    10.0,   "n0",     "nm",     "nm"),
-    ("XTH",  "nmos",    10.0,   10.0,   "vss",    "vss",    "sense"),
-]
-HV_PMOS = [
-    ("XPP",  "pmosHV",  10.0,   1.0,    "vdd",    "loop_in", "vo"),
-    ("XPU",  "pmosHV",  10.0,   0.45,   "vdd",    "vdd",    "trig"),
-    ("XPU",  "pmosHV",  10.0,   0.45,   "vdd",    "vdd",    "trig"),
-]
-
-# device   side (um)  top plate  bottom plate
-# Their tracks follow this order, so vg runs beside vss and trig beside vdd:
-# beside trig, which jumps with every supply edge, vg took 8.7 fF from it.
-CAPACITORS = [
-    ("XCG",   8.0,      "vg",      "vss"),
-    ("XCC",  30.0,      "loop_in", "vdd"),
-    ("XCK",  12.0,      "trig",    "vdd"),
-]
+def pair_cells(cells):
+    """Cells paired with their images through the centre; a lone centre cell last."""
+    index = {(round(x, 3), round(y, 3)): k for k, (x, y) in enumerate(cells)}
+    pairs, single, seen = [], None, set()
+    for k, (x, y) in enumerate(cells):
+        if k in seen:
+            continue
+        image = index.get((round(-x, 3), round(-y, 3)))
+        if image is None:
+            raise SystemExit("a matched set's cells are not symmetric about its centre")
+        seen |= {k, image}
+        if image == k:
+            single = k
+        else:
+            pairs.append((k, image))
+    return pairs, single
 
 
-def order(net):
-    return (PORTS.index(net), "") if net in PORTS else (len(PORTS), net)
+def spread(groups, cells):
+    """Largest relative spread of the devices' second moments, either axis."""
+    worst = 0.0
+    for axis in (0, 1):
+        moments = [sum(cells[k][axis] ** 2 for k in members) / len(members) for members in groups.values()]
+        top = max(moments)
+        if top > 1e-9:
+            worst = max(worst, (top - min(moments)) / top)
+    return worst
 
 
-def track_order(nets):
-    """Tracks of one row, bottom to top."""
-    rest = sorted((set(nets) | {"vss"}) - set(FOLLOWERS) - {"vdd"}, key=order)
-    # The kick node jumps with every supply edge, so its track goes lowest,
-    # under a vss track and away from vg and VO.
-    if "trig" in rest:
-        rest.remove("trig")
-        rest.insert(0, "trig")
-    followers = [net for net in FOLLOWERS if net in nets]
-    if not followers and "vdd" not in nets:
-        return rest
+def assign(devices, counts, cells, rng):
+    """Devices onto symmetric cells, equal centroids, second moments as equal as found."""
+    pairs, single = pair_cells(cells)
+    odd = [device for device in devices if counts[device] % 2]
+    if len(odd) > 1 or (odd and single is None):
+        raise SystemExit(f"units of {', '.join(odd)} cannot share the centre")
+    if single is not None and not odd:
+        raise SystemExit("a matched set with a centre cell needs one device of odd count")
 
-    # VBP and the loop run between vdd tracks. Their capacitance to anything
-    # that does not follow the supply turns the PMOS mirror or the pass
-    # device on during a fast supply edge, and VO then overshoots.
-    block = ["vdd"]
-    for net in followers:
-        block += [net, "vdd"]
+    needs = [(device, counts[device] // 2) for device in devices]
+    spare = len(pairs) - sum(n for _, n in needs)
+    if spare < 0:
+        raise SystemExit("a matched set has too few cells")
+    needs.append(("dummy", spare))
 
-    # The vdd tracks go on top, above a vss track, so that VO and VREF
-    # risers stop short of them and VSS metal stands between the two. With
-    # the block first, the risers of the rest crossed under the vdd tracks
-    # and over their n-well (draw_shields): kick, VREF and vg took 2 to 10 fF
-    # each from VDD, and VO moved more under supply ripple than it does now.
-    shield = [] if rest == ["vss"] else ["vss"]
-    return rest + shield + block
+    def members(choice):
+        groups = defaultdict(list)
+        for pair, device in zip(pairs, choice):
+            groups[device] += list(pair)
+        if single is not None:
+            groups[odd[0]].append(single)
+        return groups
+
+    def score(choice):
+        groups = members(choice)
+        return spread({d: groups[d] for d in devices}, cells)
+
+    labels = [device for device, n in needs for _ in range(n)]
+    total = math.factorial(len(labels))
+    for _, n in needs:
+        total //= math.factorial(n)
+
+    if total <= SEARCH_LIMIT:
+        best, best_score = None, None
+        for choice in set(itertools.permutations(labels)) if total < 5000 else unique_orders(labels):
+            value = score(choice)
+            if best_score is None or value < best_score - 1e-12 or (
+                    abs(value - best_score) <= 1e-12 and choice < best):
+                best, best_score = choice, value
+    else:
+        best, best_score = None, None
+        for _ in range(40):
+            choice = labels[:]
+            rng.shuffle(choice)
+            value = score(choice)
+            for _ in range(4000):
+                a, b = rng.randrange(len(choice)), rng.randrange(len(choice))
+                if choice[a] == choice[b]:
+                    continue
+                choice[a], choice[b] = choice[b], choice[a]
+                trial = score(choice)
+                if trial <= value:
+                    value = trial
+                else:
+                    choice[a], choice[b] = choice[b], choice[a]
+            if best_score is None or value < best_score:
+                best, best_score = tuple(choice), value
+
+    groups = members(best)
+    placed = [None] * len(cells)
+    for device, cells_of in groups.items():
+        for k in cells_of:
+            placed[k] = device
+    return placed, best_score
 
 
-def check_centroid(letters, units):
-    middle = (len(letters) - 1) / 2
-    moments = defaultdict(float)
-    for index, letter in enumerate(letters):
-        moments[units[letter][0]] += index - middle
-    for device, moment in moments.items():
-        if abs(moment) > 1e-9:
-            raise SystemExit(f"{device} is off the array's centroid by {moment} units")
+def fill(placed, cells, fillers):
+    """Spare pairs of cells to the fillers, in order from the centre out."""
+    pairs, _ = pair_cells([(x, y) for _, _, x, y in cells])
+    spare = sorted((pair for pair in pairs if placed[pair[0]] == "dummy"),
+                   key=lambda pair: (cells[pair[0]][2] ** 2 + cells[pair[0]][3] ** 2, pair))
+    for device in fillers:
+        count = DEVICES[device][3]
+        if count % 2 or count // 2 > len(spare):
+            raise SystemExit(f"{device} does not fit the spare pairs of its set")
+        for _ in range(count // 2):
+            a, b = spare.pop(0)
+            placed[a] = placed[b] = device
+    return placed
 
 
+def unique_orders(labels):
+    """Distinct orderings of a multiset, in lexical order."""
+    items = sorted(labels)
+    yield tuple(items)
+    while True:
+        k = len(items) - 2
+        while k >= 0 and items[k] >= items[k + 1]:
+            k -= 1
+        if k < 0:
+            return
+        j = len(items) - 1
+        while items[j] <= items[k]:
+            j -= 1
+        items[k], items[j] = items[j], items[k]
+        items[k + 1:] = reversed(items[k + 1:])
+        yield tuple(items)
+
+
+# -----------------------------------------------------------------------------
+# Track order
+# -----------------------------------------------------------------------------
+def order_tracks(nets):
+    """Nets of one channel or of the bus in order across it, quiet to loud."""
+    nets = set(nets)
+    victims = [net for net in VICTIMS + ["loop_out", "loop_in"] if net in nets]
+    aggressors = [net for net in ["vbp"] + AGGRESSORS if net in nets]
+    others = sorted(nets - set(victims) - set(aggressors) - {"vss"})
+    order = victims + ["vss"] + others + aggressors
+    check_roles(order)
+    return order
+
+
+def check_roles(order):
+    loud = set(AGGRESSORS)
+    quiet = set(VICTIMS) | {"loop_in", "loop_out"}
+    for i, first in enumerate(order):
+        for j in range(i + 1, len(order)):
+            second = order[j]
+            if (first in loud and second in quiet) or (first in quiet and second in loud):
+                if "vss" not in order[i + 1:j]:
+                    raise SystemExit(f"{first} and {second} run side by side with no vss track between")
+
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
 class Core:
     def __init__(self):
         self.layout = db.Layout()
@@ -204,15 +391,13 @@ class Core:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell("fagra_core")
         self.variants = {}
-        self.tracks = defaultdict(list)
-        self.rows = defaultdict(set)
-        self.row_count = 0
-        self.shields = []
-        self.origin_x = 0.0
+        self.tracks = defaultdict(list)      # net: [(y, left, right)]
+        self.stubs = []                      # (net, y, x from, kind)
+        self.stripes = []                    # (low, high, block) n-well under shielded tracks
+        self.cuts = set()
+        self.sides = {}
+        self.report = {}
 
-    # -------------------------------------------------------------------------
-    # Drawing helpers
-    # -------------------------------------------------------------------------
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
         self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -226,218 +411,635 @@ class Core:
             self.variants[key] = cell
         return self.variants[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    def place(self, cell, x, y, mirror=False):
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def via(self, layer, x, y):
         half = VIA / 2
         self.box(layer, x - half, y - half, x + half, y + half)
 
+    def tap(self, x1, y1, x2, y2, well):
+        """Tap diffusion with contacts and Metal1, p+ on substrate or n+ in n-well.
+        Contacts sit on one grid for the whole core, so overlapping taps share them."""
+        self.box(ACTIV, x1, y1, x2, y2)
+        if well == "p":
+            self.box(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        self.box(METAL1, x1, y1, x2, y2)
+        for x in grid_positions(x1, x2):
+            for y in grid_positions(y1, y2):
+                if (x, y) not in self.cuts:
+                    self.cuts.add((x, y))
+                    self.box(CONT, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
     # -------------------------------------------------------------------------
-    # Rows of unit fingers
+    # One unit
     # -------------------------------------------------------------------------
-    def unit_row(self, units, y0, tap):
-        """Units left to right on one base line, a tap on each side of each."""
-        tallest = max(unit[2] for unit in units)
-        tap_length = max(tallest, 1.0)
-        tap_cell = self.pcell(tap, w=f"{TAP_WIDTH}u", l=f"{tap_length:g}u")
-        # Only vss ties the substrate. A tie on vss2 as well would short the
-        # stage-2 return to vss through the substrate.
-        tap_net = "vdd" if tap == "ntap1" else "vss"
-        risers = []
+    def unit(self, unit, x, base, facing):
+        """Draws a unit whose diffusion starts at base and grows toward its
+        channel (facing +1 up, -1 down); gives its risers."""
+        width, length = unit.width, unit.length
+        cell = self.pcell(unit.kind, w=f"{width:g}u", l=f"{length:g}u", ng="1")
+        self.place(cell, x, base, mirror=facing < 0)
 
-        x = self.origin_x
-        for unit in units + [None]:
-            self.place(tap_cell, x, y0)
-            risers.append((x + TAP_WIDTH / 2, y0 + tap_length - 0.2, tap_net, TAP_RISER))
-            x += TAP_WIDTH + GAP
-            if unit is None:
-                break
-            risers += self.unit(unit, x, y0)
-            x += unit[3] + ENDS + GAP
-        right = x - GAP
+        def y(offset):
+            return base + facing * offset
 
-        # wells
-        kinds = {unit[1] for unit in units}
-        if kinds & {"nmosHV", "pmosHV"}:
-            self.box(THICK_OXIDE, self.origin_x - WELL_MARGIN, y0 - WELL_MARGIN,
-                     right + WELL_MARGIN, y0 + tap_length + WELL_MARGIN)
-        if tap == "ntap1":
-            self.box(NWELL, self.origin_x - WELL_MARGIN, y0 - WELL_MARGIN,
-                     right + WELL_MARGIN, y0 + tap_length + WELL_MARGIN)
-
-        return self.route_row(risers, y0 + tap_length + TRACKS_ABOVE)
-
-    def unit(self, unit, x, y0):
-        """One finger with its gate contact and ties, giving its risers."""
-        _, kind, width, length, source, gate, drain = unit
-
-        # The kit's PCells draw a finger off the 10 nm grid without contacts.
-        if abs(width * 100 - round(width * 100)) > 1e-6:
-            raise SystemExit(f"{unit[0]} has a {width} um finger off the 10 nm grid")
-        self.place(self.pcell(kind, w=f"{width:g}u", l=f"{length:g}u", ng="1"), x, y0)
         source_x, gate_x = x + STRIP, x + GATE_START + length / 2
         drain_x = x + length + ENDS - STRIP
-        top = y0 + width
 
         # gate contact
-        self.box(GATPOLY, x + GATE_START, top, x + GATE_START + length, top + POLY_PAD)
-        self.box(CONT, gate_x - CUT / 2, top + GATE_CUT, gate_x + CUT / 2, top + GATE_CUT + CUT)
+        self.box(GATPOLY, x + GATE_START, y(width), x + GATE_START + length, y(width + POLY_PAD))
+        self.box(CONT, gate_x - CUT / 2, y(width + GATE_CUT), gate_x + CUT / 2, y(width + GATE_CUT + CUT))
 
         # ties
-        tie_low, tie_high = top + TIE_LOW, top + TIE_LOW + TIE_HEIGHT
-        if gate == source == drain:
+        tie_low, tie_high = y(width + TIE_LOW), y(width + TIE_LOW + TIE_HEIGHT)
+        if unit.gate == unit.source == unit.drain:
             self.box(METAL1, source_x - LINE / 2, tie_low, drain_x + LINE / 2, tie_high)
-        elif gate == source:
+        elif unit.gate == unit.source:
             self.box(METAL1, source_x - LINE / 2, tie_low, gate_x + LINE / 2, tie_high)
-        elif gate == drain:
+        elif unit.gate == unit.drain:
             self.box(METAL1, gate_x - LINE / 2, tie_low, drain_x + LINE / 2, tie_high)
 
-        risers = [(source_x, y0, source, LINE)]
-        if gate in (source, drain):
-            self.box(METAL1, gate_x - LINE / 2, top + GATE_CUT - CUT_END, gate_x + LINE / 2, tie_high)
+        risers = [(source_x, base, unit.source)]
+        if unit.gate in (unit.source, unit.drain):
+            self.box(METAL1, gate_x - LINE / 2, y(width + GATE_CUT - CUT_END), gate_x + LINE / 2, tie_high)
         else:
-            risers.append((gate_x, top + GATE_CUT - CUT_END, gate, LINE))
-        if drain != source:
-            risers.append((drain_x, y0, drain, LINE))
-        elif gate == drain:
-            self.box(METAL1, drain_x - LINE / 2, y0, drain_x + LINE / 2, tie_high)
+            risers.append((gate_x, y(width + GATE_CUT - CUT_END), unit.gate))
+        if unit.drain != unit.source:
+            risers.append((drain_x, base, unit.drain))
+        elif unit.gate == unit.drain:
+            self.box(METAL1, drain_x - LINE / 2, base, drain_x + LINE / 2, tie_high)
         return risers
 
-    def route_row(self, risers, track_base):
-        """Metal1 risers up to Metal2 tracks above the row, one net each."""
-        nets = track_order({net for *_, net, _ in risers})
-        slots = [(net, track_base + index * TRACK_PITCH) for index, net in enumerate(nets)]
-        if set(nets) & set(FOLLOWERS):
-            block = [y for net, y in slots[nets.index("vdd"):]]
-            self.shield(block, block[0])
-        track_of = {}
-        for net, y in slots:
-            track_of.setdefault(net, y)
-        for x, y, net, width in risers:
-            centre = track_of[net] + TRACK / 2
-            self.box(METAL1, x - width / 2, y, x + width / 2, centre + VIA / 2 + CUT_END + 0.01)
-            self.via(VIA1, x, centre)
-        self.add_tracks(slots, [(x, net) for x, _, net, _ in risers])
-        return track_base + len(nets) * TRACK_PITCH + ROW_GAP
-
-    def add_tracks(self, slots, taps):
-        self.row_count += 1
-        for net, y in slots:
-            xs = [x for x, tapped in taps if tapped == net] or [x for x, _ in taps]
-            self.tracks[net].append((y, min(xs), max(xs)))
-            self.rows[net].add(self.row_count)
+    # -------------------------------------------------------------------------
+    # Tracks and risers of one channel
+    # -------------------------------------------------------------------------
+    def channel(self, risers, low, high, order, block):
+        """Metal2 tracks between low and high, order from low to high, risers from both sides."""
+        count = len(order)
+        first = (low + high) / 2 - (count - 1) * TRACK_PITCH / 2
+        centres = [first + k * TRACK_PITCH for k in range(count)]
+        xs = defaultdict(list)
+        for x, start, net, side in risers:
+            index = track_index(order, net, side)
+            y = centres[index]
+            end = y + (VIA / 2 + CUT_END + 0.01) * (1 if y > start else -1)
+            self.box(METAL1, x - LINE / 2, start, x + LINE / 2, end)
+            self.via(VIA1, x, y)
+            xs[index].append(x)
+        for index, (net, y) in enumerate(zip(order, centres)):
+            spots = xs[index] or [block.bus_edge]
+            self.tracks[net].append((y, min(spots), max(spots), block.name))
+        if block.well == "p":
+            for run in shielded_runs(order, centres):
+                self.stripes.append((min(run) - TRACK / 2 - SHIELD_EDGE,
+                                     max(run) + TRACK / 2 + SHIELD_EDGE, block))
 
     # -------------------------------------------------------------------------
     # MIM capacitors
     # -------------------------------------------------------------------------
-    def capacitor_row(self, y0):
+    def capacitor(self, name, side, top_net, bottom_net, x, y, middle, bus_x, block):
+        """A MIM with both plates brought to stacks on the side toward the bus."""
+        self.place(self.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
         stack_top = self.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
         stack_bottom = self.pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
-        tallest = max(side for _, side, _, _ in CAPACITORS)
-        track_base = y0 + tallest + PLATE_MARGIN + CAP_TRACKS
-        nets = []
-        for _, _, top_net, bottom_net in CAPACITORS:
-            nets += [net for net in (top_net, bottom_net) if net not in nets]
-        track_of = {net: track_base + index * CAP_PITCH for index, net in enumerate(nets)}
+        toward = 1 if bus_x > x else -1
+        edge = x + side if toward > 0 else x
+        level_bottom, level_top = middle - 1.2, middle + 1.2
 
-        taps, x = [], self.origin_x + PLATE_MARGIN
-        for _, side, top_net, bottom_net in CAPACITORS:
-            self.place(self.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y0)
+        # bottom plate on Metal5, top plate on TopMetal1
+        stack_x = edge + toward * (PLATE_MARGIN + 1.6)
+        self.box(METAL5, edge, level_bottom - STACK_HALF, stack_x + toward * STACK_HALF, level_bottom + STACK_HALF)
+        self.place(stack_bottom, stack_x, level_bottom)
+        self.stubs.append((bottom_net, level_bottom, stack_x, "cap", block))
+        pad_x = edge + toward * (PLATE_MARGIN + 1.6 + 2.2)
+        self.box(TOPMETAL1, edge - toward * 2.0, level_top - PAD_HALF, pad_x + toward * PAD_HALF, level_top + PAD_HALF)
+        self.place(stack_top, pad_x, level_top)
+        self.stubs.append((top_net, level_top, pad_x, "cap", block))
 
-            # bottom plate riser on Metal5
-            bottom_x, centre = x + 1.0, track_of[bottom_net] + TRACK / 2
-            self.box(METAL5, bottom_x - STACK_HALF, y0 + side, bottom_x + STACK_HALF, centre)
-            self.place(stack_bottom, bottom_x, centre)
-            taps.append((bottom_x, bottom_net))
 
-            # top plate riser on TopMetal1
-            top_x, centre = x + side - 2.0, track_of[top_net] + TRACK / 2
-            self.box(TOPMETAL1, top_x - PAD_HALF, y0 + side - 1.0, top_x + PAD_HALF, centre)
-            self.place(stack_top, top_x, centre)
-            taps.append((top_x, top_net))
-            x += side + CAP_SPACE
+def shielded_runs(order, centres):
+    """Centres of each run of adjacent shielded tracks."""
+    runs, run = [], []
+    for net, y in zip(order, centres):
+        if net in SHIELDED:
+            run.append(y)
+        elif run:
+            runs.append(run)
+            run = []
+    return runs + ([run] if run else [])
 
-        followers = [track_of[net] for net in FOLLOWERS if net in track_of]
-        if followers:
-            self.shield(followers + [track_of["vdd"]], track_of["vdd"])
-        self.add_tracks(list(track_of.items()), taps)
-        return track_base + len(nets) * CAP_PITCH + ROW_GAP
 
-    # -------------------------------------------------------------------------
-    # N-well under the tracks that follow the supply
-    # -------------------------------------------------------------------------
-    # VBP and the loop nodes must follow a supply edge. Their tracks' capacitance
-    # to the substrate would hold them back: with it, a 100 mV edge left VBP
-    # 12 mV behind VDD and moved VO by over 1%. An n-well on VDD under those
-    # tracks and their spines turns that capacitance into capacitance to VDD.
-    def shield(self, ys, vdd_y):
-        self.shields.append((min(ys), max(ys) + TRACK, vdd_y))
+def grid_positions(low, high):
+    """Contact centres on the core's grid with Cnt.c from both ends."""
+    margin = 0.07 + CUT / 2 + 0.01
+    first = math.ceil((low + margin) / CUT_PITCH - 1e-9)
+    last = math.floor((high - margin) / CUT_PITCH + 1e-9)
+    return [round(k * CUT_PITCH, 3) for k in range(first, last + 1)]
 
-    def draw_shields(self):
-        tie = self.pcell("ntap1", w=f"{TAP_WIDTH}u", l=f"{TAP_WIDTH}u")
-        for low, high, vdd_y in self.shields:
-            right = max(r for net, tracks in self.tracks.items() for y, _, r in tracks if low <= y < high)
-            self.box(NWELL, SHIELD_LEFT, low - SHIELD_EDGE, right + 0.3 + SHIELD_EDGE, high + SHIELD_EDGE)
-            centre = vdd_y + TRACK / 2
-            self.place(tie, SHIELD_TIE_X, centre - TAP_WIDTH / 2)
-            self.via(VIA1, SHIELD_TIE_X + TAP_WIDTH / 2, centre)
-        low = min(low for low, _, _ in self.shields)
-        high = max(high for _, high, _ in self.shields)
-        self.box(NWELL, SHIELD_LEFT, low - SHIELD_EDGE, SHIELD_SPINE, high + SHIELD_EDGE)
+
+class Block:
+    def __init__(self, name, side, well, end_dummies, inner_pairs, stack):
+        self.name, self.side, self.well = name, side, well
+        self.end_dummies, self.inner_pairs = end_dummies, inner_pairs
+        self.stack = stack
+        self.rows = [item for item in stack if isinstance(item, tuple)]
+        self.orders = {}
 
     # -------------------------------------------------------------------------
-    # Metal2 tracks and Metal3 spines
+    # Units of each row, in order
     # -------------------------------------------------------------------------
-    def spine_nets(self):
-        shared = [net for net in sorted(self.rows) if len(self.rows[net]) > 1 and net not in PORTS]
-        return SPINES + shared
+    def plan(self, rng):
+        matched_rows = defaultdict(list)
+        for k, (_, content, _) in enumerate(self.rows):
+            if isinstance(content, str):
+                matched_rows[content].append(k)
+        self.units = [None] * len(self.rows)
+        for k, (_, content, _) in enumerate(self.rows):
+            if not isinstance(content, str):
+                units = [Unit(name) for name in content]
+                sample = next(unit for unit in units if unit.device != "dummy")
+                self.units[k] = [dummy_like(sample) if unit.device == "dummy" else unit for unit in units]
+        self.sets = {}
+        for name, rows in matched_rows.items():
+            devices, _, fillers = MATCHED[name]
+            counts = {device: DEVICES[device][3] for device in devices + fillers}
+            total = sum(counts.values()) + 2 * self.inner_pairs
+            columns = math.ceil(total / len(rows))
+            odd = any(n % 2 for n in counts.values())
+            if odd and (len(rows) % 2 == 0 or columns % 2 == 0):
+                columns += 0 if columns % 2 else 1
+                if len(rows) % 2 == 0:
+                    raise SystemExit(f"set {name} has a single unit and an even number of rows")
+            elif not odd and (columns * len(rows)) % 2:
+                columns += 1
+            self.sets[name] = (rows, columns, devices)
 
-    def draw_tracks(self, spines):
-        spine_x = {net: 1.0 + index * SPINE_PITCH for index, net in enumerate(spines)}
-        for net, tracks in self.tracks.items():
-            for y, left, right in tracks:
-                if net in spine_x:
-                    left = spine_x[net] - SPINE / 2
-                    self.via(VIA2, spine_x[net], y + TRACK / 2)
-                self.box(METAL2, left - 0.3, y, right + 0.3, y + TRACK)
-        for net, x in spine_x.items():
-            low = min(y for y, _, _ in self.tracks[net])
-            high = max(y for y, _, _ in self.tracks[net])
-            self.box(METAL3, x - SPINE / 2, low - 0.2, x + SPINE / 2, high + TRACK + 0.2)
-            if net in PORTS:
-                label_y = high + TRACK / 2
-                self.box(METAL3_PIN, x - SPINE / 2, label_y - 0.3, x + SPINE / 2, label_y + 0.3)
-                text = self.layout.layer(*METAL3_TEXT)
-                self.top.shapes(text).insert(db.DText(net, db.DTrans(db.DVector(x, label_y))))
+    # -------------------------------------------------------------------------
+    # Geometry
+    # -------------------------------------------------------------------------
+    def build(self, core, left, top, rng):
+        ring_in = TAP + TAP_GAP
+        samples = {}
+        for name, (rows, columns, devices) in self.sets.items():
+            samples[name] = Unit(devices[0])
+        heights = []
+        for k, (_, content, _) in enumerate(self.rows):
+            if isinstance(content, str):
+                devices = self.sets[content][2]
+                heights.append(max(Unit(device).width for device in devices + MATCHED[content][2]))
+            else:
+                heights.append(max(unit.width for unit in self.units[k]))
+
+        # row widths
+        pitch = {}
+        widths = []
+        for k, (_, content, _) in enumerate(self.rows):
+            if isinstance(content, str):
+                rows, columns, devices = self.sets[content]
+                span = max(Unit(device).span for device in devices + MATCHED[content][2])
+                pitch[content] = span + UNIT_GAP
+                widths.append((columns + 2 * self.end_dummies) * pitch[content] - UNIT_GAP)
+            else:
+                widths.append(sum(unit.span + UNIT_GAP for unit in self.units[k]) - UNIT_GAP)
+        inner = max(widths) + 2 * RISER_ROOM
+        self.left, self.right = left, left + inner + 2 * ring_in
+        self.bus_edge = self.right if self.side == "left" else self.left
+        middle_x = (self.left + self.right) / 2
+
+        # vertical positions, top to bottom
+        nets_of_row = []
+        for k, (_, content, _) in enumerate(self.rows):
+            if isinstance(content, str):
+                nets = set()
+                for device in self.sets[content][2] + MATCHED[content][2]:
+                    nets |= Unit(device).nets()
+                nets.add("vdd" if self.well == "n" else "vss")
+            else:
+                nets = set().union(*(unit.nets() for unit in self.units[k]))
+            nets_of_row.append(nets)
+
+        places = []   # (item, low, high)
+        y = top - ring_in
+        row_index = 0
+        pending_channel = None
+        for position, item in enumerate(self.stack):
+            if item == "channel":
+                facing = [row_index - 1, row_index]
+                nets = set()
+                for k in facing:
+                    if 0 <= k < len(self.rows):
+                        nets |= nets_of_row[k]
+                count = len(order_tracks(nets))
+                height = 2 * ZONE + (count - 1) * TRACK_PITCH + TRACK
+                places.append(("channel", y - height, y, nets))
+                y -= height
+            elif item == "tap":
+                y -= TAP_GAP
+                places.append(("tap", y - TAP, y, None))
+                y -= TAP + TAP_GAP
+            else:
+                height = heights[row_index]
+                if position == 0 or self.stack[position - 1] == "tap":
+                    pass
+                places.append(("row", y - height, y, row_index))
+                y -= height
+                row_index += 1
+        self.bottom = y - ring_in
+        self.top = top
+        self.row_spans = [(place[1], place[2]) for place in places if place[0] == "row"]
+        middle_y = (self.top + self.bottom) / 2
+
+        # units
+        risers_of_row = {}
+        self.positions = defaultdict(list)
+        row_places = [place for place in places if place[0] == "row"]
+        for name, (rows, columns, devices) in self.sets.items():
+            cells = []
+            set_y = sum((row_places[k][1] + row_places[k][2]) / 2 for k in rows) / len(rows)
+            for k in rows:
+                _, low, high, _ = row_places[k]
+                for c in range(columns):
+                    cells.append((k, c, (c - (columns - 1) / 2) * pitch[name], (low + high) / 2 - set_y))
+            placed, score = assign(devices, {d: DEVICES[d][3] for d in devices},
+                                   [(x, y) for _, _, x, y in cells], rng)
+            placed = fill(placed, cells, MATCHED[name][2])
+            if MATCHED[name][1] and score > MOMENT_TOLERANCE:
+                raise SystemExit(f"set {name}: second moments differ by {score:.1%}")
+            core.report[f"set {name}"] = f"{columns} columns, moment spread {score:.2%}"
+            sample = Unit(devices[0])
+            for k in rows:
+                row = [placed[i] for i, cell in enumerate(cells) if cell[0] == k]
+                units = [Unit(device) if device != "dummy" else dummy_like(sample) for device in row]
+                ends = [dummy_like(sample) for _ in range(self.end_dummies)]
+                self.units[k] = ends + units + [dummy_like(sample) for _ in range(self.end_dummies)]
+                self.orders[k] = "".join(letter(unit) for unit in self.units[k])
+
+        # unit places before any shift
+        rows_at = {}
+        for _, low, high, k in row_places:
+            facing = 1 if self.rows[k][2] == "up" else -1
+            units = self.units[k]
+            if isinstance(self.rows[k][1], str):
+                step = pitch[self.rows[k][1]]
+                x = middle_x - ((len(units) - 1) * step + units[0].span) / 2
+                xs = [x + i * step for i in range(len(units))]
+            else:
+                width = sum(unit.span + UNIT_GAP for unit in units) - UNIT_GAP
+                x, xs = middle_x - width / 2, []
+                for unit in units:
+                    xs.append(x)
+                    x += unit.span + UNIT_GAP
+            rows_at[k] = (low if facing > 0 else high, facing, xs)
+
+        # Each channel's tracks run quiet to loud across it, turned so that
+        # each row's nets lie on its own side where they can.
+        count = len(self.rows)
+        channel_rows = channel_pairs(self.stack)
+        orders = {}
+        for item, (upper, lower) in zip([p for p in places if p[0] == "channel"], channel_rows):
+            base = order_tracks(item[3])
+            turned = base[::-1]
+            orders[(upper, lower)] = min(
+                (base, turned), key=lambda order: crossings(self, rows_at, {}, upper, lower, order))
+
+        # Facing risers must not meet, so the lower row of each channel moves
+        # by a small shift, and a matched row's image by the opposite one.
+        shifts = defaultdict(float)
+        for upper, lower in channel_rows:
+            if upper < 0 or lower >= count:
+                continue
+            if isinstance(self.rows[lower][1], str):
+                candidates = SHIFTS
+            else:
+                reach = int((self.right - self.left) / 2 / 0.25)
+                candidates = [0.0] + [sign * 0.25 * k for k in range(1, reach) for sign in (1, -1)]
+            image = count - 1 - lower
+            mirrored = image != lower and self.rows[image][1] == self.rows[lower][1] \
+                and isinstance(self.rows[lower][1], str)
+            for shift in candidates:
+                trial = dict(shifts)
+                trial[lower] = shift
+                checked = [(upper, lower)]
+                if mirrored:
+                    trial[image] = -shift
+                    checked.append((count - 1 - lower, count - 1 - upper))
+                if all(crossings(self, rows_at, trial, a, b, orders[(a, b)]) == 0 for a, b in checked):
+                    shifts.update(trial)
+                    break
+            else:
+                raise SystemExit(f"block {self.name}: no shift parts the risers of rows {upper} and {lower}")
+
+        for _, low, high, k in row_places:
+            base, facing, xs = rows_at[k]
+            risers = []
+            for unit, x in zip(self.units[k], xs):
+                x += shifts[k]
+                risers += core.unit(unit, x, base, facing)
+                if unit.device != "dummy":
+                    self.positions[unit.device].append(
+                        (x + GATE_START + unit.length / 2, base + facing * unit.width / 2))
+            risers_of_row[k] = risers
+            if self.well == "n":
+                low_y, high_y = sorted((base, base + facing * max(unit.width for unit in self.units[k])))
+                core.box(PSD, xs[0] + shifts[k] - 0.18, low_y - 0.4,
+                         xs[-1] + shifts[k] + self.units[k][-1].span + 0.18, high_y + 0.4)
+
+        # channels
+        for item, (upper, lower) in zip([p for p in places if p[0] == "channel"], channel_rows):
+            _, low, high, nets = item
+            risers = []
+            if upper >= 0:
+                risers += [(x, y, net, "upper") for x, y, net in risers_of_row[upper]]
+            if lower < count:
+                risers += [(x, y, net, "lower") for x, y, net in risers_of_row[lower]]
+            core.channel(risers, low, high, orders[(upper, lower)], self)
+
+        # ring and tap strips
+        x1, x2 = self.left, self.right
+        core.tap(x1, self.top - TAP, x2, self.top, self.well)
+        core.tap(x1, self.bottom, x2, self.bottom + TAP, self.well)
+        for item in places:
+            if item[0] == "tap":
+                core.tap(x1, item[1], x2, item[2], self.well)
+        # side bars beside rows and taps, open beside channels for the tracks
+        spans = []
+        for item in places:
+            if item[0] in ("row", "tap"):
+                spans.append([item[1] - TAP_GAP, item[2] + TAP_GAP])
+        spans[0][1] = self.top - TAP
+        spans[-1][0] = self.bottom + TAP
+        merged = []
+        for low, high in sorted(spans):
+            if merged and low <= merged[-1][1] + 0.01:
+                merged[-1][1] = max(merged[-1][1], high)
+            else:
+                merged.append([low, high])
+        for low, high in merged:
+            core.tap(x1, max(low, self.bottom), x1 + TAP, min(high, self.top), self.well)
+            core.tap(x2 - TAP, max(low, self.bottom), x2, min(high, self.top), self.well)
+
+        # wells
+        if self.well == "n":
+            core.box(NWELL, x1 - NWELL_MARGIN, self.bottom - NWELL_MARGIN,
+                     x2 + NWELL_MARGIN, self.top + NWELL_MARGIN)
+        hv_rows = [place for place in row_places if "HV" in self.units[place[3]][0].kind]
+        if hv_rows:
+            if len(hv_rows) == len(row_places):
+                core.box(THICK_OXIDE, x1 - TGO_MARGIN, self.bottom - TGO_MARGIN,
+                         x2 + TGO_MARGIN, self.top + TGO_MARGIN)
+            else:
+                low = min(place[1] for place in hv_rows)
+                high = max(place[2] for place in hv_rows)
+                # the oxide edge runs through the channels, clear of the lv gates
+                core.box(THICK_OXIDE, x1 - TGO_MARGIN, low - ZONE + 0.2, x2 + TGO_MARGIN, high + ZONE - 0.2)
+
+        # ring to its supply
+        supply = "vdd" if self.well == "n" else "vss"
+        corner = x2 - TAP / 2 if self.side == "left" else x1 + TAP / 2
+        core.stubs.append((supply, self.top - TAP / 2, corner, "ring", self.name))
+        core.sides[self.name] = self.side
+
+
+def letter(unit):
+    return "." if unit.device == "dummy" else unit.device
+
+
+def riser_offsets(unit):
+    offsets = [STRIP]
+    if unit.gate not in (unit.source, unit.drain):
+        offsets.append(GATE_START + unit.length / 2)
+    if unit.drain != unit.source:
+        offsets.append(unit.length + ENDS - STRIP)
+    return offsets
+
+
+def track_index(order, net, side):
+    """Index of a riser's track: the nearest of a net's tracks to its row."""
+    spots = [k for k, name in enumerate(order) if name == net]
+    return max(spots) if side == "upper" else min(spots)
+
+
+def crossings(block, rows_at, shifts, upper, lower, order):
+    """Pairs of risers from the two rows that would meet in the channel."""
+    count = len(block.rows)
+    sides = []
+    for k, side in ((upper, "upper"), (lower, "lower")):
+        found = []
+        if 0 <= k < count:
+            _, _, places = rows_at[k]
+            for unit, x in zip(block.units[k], places):
+                nets = riser_nets(unit)
+                for offset, net in zip(riser_offsets(unit), nets):
+                    found.append((x + shifts.get(k, 0.0) + offset, track_index(order, net, side)))
+        sides.append(found)
+    clashes = 0
+    for x_top, t_top in sides[0]:
+        for x_low, t_low in sides[1]:
+            if t_top <= t_low and abs(x_top - x_low) < RISER_ROOM:
+                clashes += 1
+    return clashes
+
+
+def riser_nets(unit):
+    nets = [unit.source]
+    if unit.gate not in (unit.source, unit.drain):
+        nets.append(unit.gate)
+    if unit.drain != unit.source:
+        nets.append(unit.drain)
+    return nets
+
+
+def channel_pairs(stack):
+    """Rows above and below each channel, by row index (-1 or past the end at a ring)."""
+    pairs, row = [], -1
+    for item in stack:
+        if item == "channel":
+            pairs.append((row, row + 1))
+        elif isinstance(item, tuple):
+            row += 1
+    return pairs
+# -----------------------------------------------------------------------------
+# Floor plan, spines and guard ring
+# -----------------------------------------------------------------------------
+def build_blocks(core, bus_left, bus_right, top):
+    rng = random.Random(SEARCH_SEED)
+    blocks = [Block(*spec) for spec in BLOCKS]
+    tops = {"left": top, "right": top}
+    for block in blocks:
+        block.plan(rng)
+        # width first, from a trial build in a scratch core
+        scratch = Core()
+        block.build(scratch, 0.0, 0.0, rng)
+        width = block.right - block.left
+        left = bus_left - BUS_MARGIN - width if block.side == "left" else bus_right + BUS_MARGIN
+        block.build(core, left, tops[block.side], rng)
+        tops[block.side] = block.bottom - BLOCK_GAP
+    return blocks
+
+
+def spine_nets(core):
+    channels = defaultdict(set)
+    for net, tracks in core.tracks.items():
+        for y, _, _, block in tracks:
+            channels[net].add((block, round(y, 3)))
+    for net, y, _, _, _ in core.stubs:
+        channels[net].add(("stub", round(y, 3)))
+    nets = [net for net in channels if net in PORTS or len(channels[net]) > 1]
+    return order_tracks(nets)
+
+
+def draw_capacitors(core, blocks, bus_x):
+    block = next(b for b in blocks if b.name == CAPACITOR_BLOCK)
+    row_middles = sorted(((low + high) / 2 for low, high in block.row_spans), reverse=True)
+    for name, side, top_net, bottom_net in CAPACITORS:
+        row, offset = CAPACITOR_PLACES[name]
+        middle = row_middles[row]
+        y = min(max(middle - side / 2, block.bottom + TAP), block.top - TAP - side)
+        x = block.left + offset if block.side == "right" else block.right - offset - side
+        core.capacitor(name, side, top_net, bottom_net, x, y, middle, bus_x, block.name)
+
+
+def draw_bus(core, nets, bus_left, bus_right):
+    """Tracks to their spines: from the left on Metal2, from the right on Metal4,
+    since tracks of both columns meet at the same heights."""
+    spine_x = {net: bus_left + SPINE / 2 + k * SPINE_PITCH for k, net in enumerate(nets)}
+    reach = defaultdict(list)
+    turn_x = bus_right + BUS_MARGIN / 2
+    sides = {block: side for block, side in core.sides.items()}
+
+    def run(net, y, left, right, side):
+        if net not in spine_x:
+            core.box(METAL2, left - 0.3, y - TRACK / 2, right + 0.3, y + TRACK / 2)
+            return right - left + 0.6
+        reach[net].append(y)
+        x = spine_x[net]
+        if side == "left":
+            right = max(right, x)
+            core.box(METAL2, left - 0.3, y - TRACK / 2, right + 0.3, y + TRACK / 2)
+            core.via(VIA2, x, y)
+            return right - left + 0.6
+        core.box(METAL2, turn_x - 0.3, y - TRACK / 2, right + 0.3, y + TRACK / 2)
+        core.via(VIA2, turn_x, y)
+        core.box(METAL3, turn_x - 0.2, y - 0.25, turn_x + 0.2, y + 0.25)
+        core.via(VIA3, turn_x, y)
+        core.box(METAL4, x - 0.3, y - TRACK / 2, turn_x + 0.3, y + TRACK / 2)
+        core.via(VIA3, x, y)
+        return right - x + 0.6
+
+    for net, tracks in core.tracks.items():
+        for y, left, right, block in tracks:
+            length = run(net, y, left, right, sides[block])
+            core.report.setdefault("tracks", []).append((net, length))
+    for net, y, x, kind, block in core.stubs:
+        if kind == "ring":
+            core.via(VIA1, x, y)
+        length = run(net, y, x, x, sides[block])
+        core.report.setdefault("tracks", []).append((net, length))
+    return spine_x, reach
+
+
+def draw_spines(core, spine_x, reach, low, high):
+    for net, x in spine_x.items():
+        bottom, top = min(reach[net]), max(reach[net])
+        if net in PORTS:
+            top = high
+        if net == "vss":
+            bottom = low - TAP / 2
+        core.box(METAL3, x - SPINE / 2, bottom - 0.3, x + SPINE / 2, top + 0.3)
+        core.report.setdefault("spines", []).append((net, top - bottom + 0.6))
+        if net in PORTS:
+            label_y = top - 0.3
+            core.box(METAL3_PIN, x - SPINE / 2, label_y - 0.3, x + SPINE / 2, label_y + 0.3)
+            text = core.layout.layer(*METAL3_TEXT)
+            core.top.shapes(text).insert(db.DText(net, db.DTrans(db.DVector(x, label_y))))
+
+
+# VBP and the loop nodes must follow a supply edge. Their tracks' capacitance
+# to the substrate would hold them back: with it, a 100 mV edge left VBP
+# 12 mV behind VDD and moved VO by over 1%. An n-well on VDD under those
+# tracks and their spines turns that capacitance into capacitance to VDD.
+def draw_shields(core, blocks, spine_x, reach, low):
+    shielded = [net for net in SHIELDED if net in spine_x]
+    left = min(spine_x[net] for net in shielded) - SPINE / 2 - SHIELD_EDGE
+    right = max(spine_x[net] for net in shielded) + SPINE / 2 + SHIELD_EDGE
+    high = max(max(reach[net]) for net in shielded) + 1.0
+    tie_y = low + 2.0
+    core.box(NWELL, left, tie_y - 1.1, right, high)
+    for low_y, high_y, block in core.stripes:
+        if block.side == "left":
+            core.box(NWELL, block.left + TAP + TAP_GAP, low_y, right, high_y)
+        else:
+            core.box(NWELL, left, low_y, block.right - TAP - TAP_GAP, high_y)
+    for block in blocks:
+        if block.well == "n" and block.side == "left":
+            core.box(NWELL, block.right, block.bottom - NWELL_MARGIN, right, block.top + NWELL_MARGIN)
+
+    # n-well tie below the tracks, to the vdd spine
+    tie_x = (left + right) / 2
+    core.tap(tie_x - 0.5, tie_y - 0.5, tie_x + 0.5, tie_y + 0.5, "n")
+    core.via(VIA1, tie_x, tie_y)
+    core.box(METAL2, tie_x - 0.3, tie_y - TRACK / 2, spine_x["vdd"] + 0.3, tie_y + TRACK / 2)
+    core.via(VIA2, spine_x["vdd"], tie_y)
+    reach["vdd"].append(tie_y)
+
+
+def draw_guard(core, box, vss_x):
+    x1, y1, x2, y2 = box
+    core.tap(x1, y1, x2, y1 + TAP, "p")
+    core.tap(x1, y2 - TAP, x2, y2, "p")
+    core.tap(x1, y1, x1 + TAP, y2, "p")
+    core.tap(x2 - TAP, y1, x2, y2, "p")
+    y = y1 + TAP / 2
+    core.via(VIA1, vss_x, y)
+    core.box(METAL2, vss_x - 0.3, y - 0.3, vss_x + 0.3, y + 0.3)
+    core.via(VIA2, vss_x, y)
 
 
 def draw(path):
-    check_centroid(LV_ORDER, LV_UNITS)
-    check_centroid(HV_ORDER, HV_UNITS)
-    check_centroid(PMOS_ORDER, PMOS_UNITS)
+    # first pass for the spine count, second with the bus in place
+    probe = Core()
+    blocks = build_blocks(probe, 0.0, 0.0, 0.0)
+    draw_capacitors(probe, blocks, 0.0)
+    nets = spine_nets(probe)
+    bus_width = len(nets) * SPINE_PITCH - (SPINE_PITCH - SPINE)
 
     core = Core()
-    core.origin_x = 1.0 + SPINE_ROOM * SPINE_PITCH
+    left_width = max(b.right - b.left for b in blocks if b.side == "left")
+    bus_left = left_width + BUS_MARGIN
+    bus_right = bus_left + bus_width
+    blocks = build_blocks(core, bus_left, bus_right, 0.0)
+    draw_capacitors(core, blocks, bus_left)
+    spine_x, reach = draw_bus(core, nets, bus_left, bus_right)
 
-    # rows, bottom to top
-    y = 0.0
-    y = core.unit_row([LV_UNITS[letter] for letter in LV_ORDER], y, "ptap1")
-    y = core.unit_row([HV_UNITS[letter] for letter in HV_ORDER], y, "ptap1")
-    y = core.unit_row([PMOS_UNITS[letter] for letter in PMOS_ORDER], y, "ntap1")
-    y = core.unit_row(HV_NMOS, y, "ptap1")
-    y = core.unit_row(LV_NMOS, y, "ptap1")
-    y = core.unit_row(HV_PMOS, y, "ntap1")
-    core.capacitor_row(y)
+    low = min(b.bottom for b in blocks) - GUARD_GAP - 1.2
+    high = max(b.top for b in blocks)
+    draw_shields(core, blocks, spine_x, reach, low)
+    draw_spines(core, spine_x, reach, low, high)
 
-    spines = core.spine_nets()
-    if 1.0 + len(spines) * SPINE_PITCH > core.origin_x:
-        raise SystemExit("the spines run into the arrays")
-    core.draw_tracks(spines)
-    core.draw_shields()
+    frame = core.top.dbbox()
+    guard = (frame.left - GUARD_GAP - TAP, low - TAP, frame.right + GUARD_GAP + TAP, frame.top + GUARD_GAP + TAP)
+    draw_guard(core, guard, spine_x["vss"])
 
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     core.layout.write(path)
+    return core, blocks
+
+
+def summary(core, blocks):
+    frame = core.top.dbbox()
+    print(f"core {frame.width():.2f} x {frame.height():.2f} um, {frame.width() * frame.height():.0f} um2")
+    for key, value in core.report.items():
+        if key.startswith("set "):
+            print(f"{key}: {value}")
+    quiet = [item for item in core.report["tracks"] + core.report["spines"]
+             if item[0] not in ("vdd", "vss", "vss2")]
+    net, length = max(quiet, key=lambda item: item[1])
+    print(f"longest high-impedance track: {net}, {length:.1f} um")
+    for block in blocks:
+        for k in sorted(block.orders):
+            print(f"{block.name} row {k}: {block.orders[k]}")
 
 
 def picture(gds, png):
@@ -457,6 +1059,9 @@ def picture(gds, png):
 if "png" in globals():
     picture(globals()["gds"], globals()["png"])
 elif __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: fagra_core.py OUTPUT.gds")
-    draw(sys.argv[1])
+    arguments = [argument for argument in sys.argv[1:] if argument != "--summary"]
+    if len(arguments) != 1:
+        raise SystemExit("usage: fagra_core.py OUTPUT.gds [--summary]")
+    drawn = draw(arguments[0])
+    if "--summary" in sys.argv:
+        summary(*drawn)
