@@ -26,7 +26,7 @@ edcopy  dcopy  0      vo     0  1
 escopy  scopy  0      vref   0  1
 vgcopy  gcopy  scopy  0
 vdcopy  dcopy  dprobe 0
-xlvcopy dprobe gcopy  scopy  0  sg13_lv_nmos w=150u l=10u ng=6
+xlvcopy dprobe gcopy  scopy  0  sg13_lv_nmos w=150u l=10u ng=12
 
 .nodeset v(vo)=0.8 v(vref)=0.4 v(vbp)={vdd-0.5} v(loop)={vdd-0.5}
 

@@ -8,13 +8,13 @@
 * -----------------------------------------------------------------------------
 * A half-size copy of stage 2 sets the loop current, so the bias tracks the
 * stage-2 current over process and temperature and VO keeps a fixed sink.
-XRL  vo    kick  kick  vss  sg13_lv_nmos w=75u   l=10u ng=3   $ half of stage 2: 0.7 nA at ss, 0 C
-XRH  kick  kick  vss   vss  sg13_hv_nmos w=35u   l=10u ng=7   $ stage-2 diode density in its 5u fingers, long for DIBL
+XRL  vo    kick  kick  vss  sg13_lv_nmos w=75u   l=10u ng=6   $ half of stage 2: 0.7 nA at ss, 0 C
+XRH  kick  kick  vss   vss  sg13_hv_nmos w=35u   l=10u ng=4   $ stage-2 diode density in its 8.75u fingers, long for DIBL
 
 * -----------------------------------------------------------------------------
 * Mirror to VBP
 * -----------------------------------------------------------------------------
-XMN  vbp   kick  vss   vss  sg13_hv_nmos w=35u   l=10u ng=7   $ matched to XRH
+XMN  vbp   kick  vss   vss  sg13_hv_nmos w=35u   l=10u ng=4   $ matched to XRH
 XPD  vbp   vbp   vdd   vdd  sg13_hv_pmos w=2u    l=10u ng=2   $ unit of two 1u fingers, long for DIBL
 
 * -----------------------------------------------------------------------------
@@ -24,7 +24,7 @@ XPG  vg    vbp   vdd   vdd  sg13_hv_pmos w=2u    l=10u ng=2   $ unit current int
 XS1  vg    vg    n1    vss  sg13_hv_nmos w=40u   l=2u  ng=4   $ two sense units, same density as XSN
 XS2  n1    n1    nm    vss  sg13_lv_nmos w=1u    l=10u        $ two lv diodes set VO - VREF
 XS4  nm    nm    n0    vss  sg13_lv_nmos w=1u    l=10u        $ second of the pair
-XS3  n0    n0    vss   vss  sg13_hv_nmos w=35u   l=10u ng=7   $ stage-2 diode density
+XS3  n0    n0    vss   vss  sg13_hv_nmos w=35u   l=10u ng=4   $ stage-2 diode density
 
 * -----------------------------------------------------------------------------
 * Flipped voltage follower

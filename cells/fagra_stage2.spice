@@ -3,7 +3,7 @@
 * =============================================================================
 .subckt fagra_stage2 vo vss2 vref vss
 
-XLV  vo    vref  vref  vss  sg13_lv_nmos w=150u  l=10u ng=6   $ zero-Vgs, 1.4 nA at ss, 0 C
-XHV  vref  vref  vss2  vss  sg13_hv_nmos w=70u   l=10u ng=14  $ W/L ratio for zero TC, 5u fingers shared with stage 1
+XLV  vo    vref  vref  vss  sg13_lv_nmos w=150u  l=10u ng=12  $ zero-Vgs, 1.4 nA at ss, 0 C
+XHV  vref  vref  vss2  vss  sg13_hv_nmos w=70u   l=10u ng=8   $ W/L ratio for zero TC, 8.75u fingers shared with stage 1
 
 .ends fagra_stage2

@@ -134,8 +134,8 @@ BLOCKS = [
       ("row", ["XKL", "XKL", "XKL", "XS4"], "down"), "channel",
       ("row", ["XKL", "XKL", "XKL", "dummy"], "up")]),
     ("sense",    "right", "p",  1,           1,
-     [("row", ["XND", "XNO", "XMK1", "XMK2", "XMK3", "XMK4"], "down"), "channel",
-      ("row", "sense", "up")]),
+     [("row", ["XND", "XNO", "XMK1"], "down"), "channel", ("row", ["XMK2", "XMK3", "XMK4"], "up"), "tap",
+      ("row", "sense", "down"), "channel"]),
 ]
 
 # Capacitors over the kick block, whose devices match nothing: the row (top
@@ -160,7 +160,7 @@ POLY_PAD     = 0.62   # gate poly beyond the diffusion
 GATE_CUT     = 0.30   # gate contact beyond the diffusion, Cnt.e with margin
 TIE_LOW      = 0.90   # gate tie beyond the diffusion
 TIE_HEIGHT   = 0.25
-ZONE         = 1.75   # diffusion edge to the first track's edge
+ZONE         = 1.35   # diffusion edge to the first track's edge
 TRACK        = 0.30
 TRACK_PITCH  = 0.80
 TAP          = 1.00   # tap strip and ring bar width
@@ -172,9 +172,9 @@ SHIELD_EDGE  = 0.40   # n-well beyond the shielded tracks
 RISER_ROOM   = 0.42   # riser to riser, centres: Via1 0.19 and V1.b 0.22
 SPINE        = 0.40
 SPINE_PITCH  = 0.90
-BUS_MARGIN   = 2.20   # block ring to the first or last spine
-BLOCK_GAP    = 2.00   # between blocks of one column
-GUARD_GAP    = 1.50   # guard ring to the blocks and spines
+BUS_MARGIN   = 1.80   # block ring to the first or last spine
+BLOCK_GAP    = 1.20   # between blocks of one column
+GUARD_GAP    = 1.00   # guard ring to the blocks and spines
 PLATE_MARGIN = 0.60   # Metal5 plate beyond the MIM
 PAD_HALF     = 0.82   # TopMetal1 pad of the via stack, half width
 STACK_HALF   = 0.35   # Metal2 to Metal5 pads of the via stack, half width
@@ -766,10 +766,14 @@ class Block:
         # side bars beside rows and taps, open beside channels for the tracks
         spans = []
         for item in places:
-            if item[0] in ("row", "tap"):
+            if item[0] == "row":
+                spans.append([item[1], item[2]])
+            elif item[0] == "tap":
                 spans.append([item[1] - TAP_GAP, item[2] + TAP_GAP])
-        spans[0][1] = self.top - TAP
-        spans[-1][0] = self.bottom + TAP
+        if places[0][0] != "channel":
+            spans[0][1] = self.top - TAP
+        if places[-1][0] != "channel":
+            spans[-1][0] = self.bottom + TAP
         merged = []
         for low, high in sorted(spans):
             if merged and low <= merged[-1][1] + 0.01:
@@ -1038,6 +1042,7 @@ def summary(core, blocks):
     net, length = max(quiet, key=lambda item: item[1])
     print(f"longest high-impedance track: {net}, {length:.1f} um")
     for block in blocks:
+        print(f"block {block.name}: {block.right - block.left:.1f} x {block.top - block.bottom:.1f} um")
         for k in sorted(block.orders):
             print(f"{block.name} row {k}: {block.orders[k]}")
 
