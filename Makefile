@@ -68,9 +68,10 @@ plots:
 	test -x build/plotenv/bin/python || { python3 -m venv build/plotenv && build/plotenv/bin/pip install -q matplotlib; }
 	build/plotenv/bin/python doc/plots.py $(SPEC)
 
-# Latch-up and wide-metal spacing on the drawn core
+# Latch-up, wide-metal spacing and matched groups on the drawn core
 rules: gds
 	$(PYTHON_EXE) layout/check_rules.py build/gds/fagra_core.gds --cell fagra_core
+	$(PYTHON_EXE) layout/check_matching.py build/gds/fagra_core.gds --cell fagra_core --strict
 
 clean:
 	rm -rf build
