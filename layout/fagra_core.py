@@ -620,61 +620,68 @@ class Block:
                 nets = set().union(*(unit.nets() for unit in self.units[k]))
             nets_of_row.append(nets)
 
-        places = []   # (item, low, high)
-        y = top - ring_in
-        row_index = 0
-        pending_channel = None
-        for position, item in enumerate(self.stack):
-            if item == "channel":
-                facing = [row_index - 1, row_index]
-                nets = set()
-                for k in facing:
-                    if 0 <= k < len(self.rows):
-                        nets |= nets_of_row[k]
-                count = len(order_tracks(nets))
-                height = 2 * ZONE + (count - 1) * TRACK_PITCH + TRACK
-                places.append(("channel", y - height, y, nets))
-                y -= height
-            elif item == "tap":
-                y -= TAP_GAP
-                places.append(("tap", y - TAP, y, None))
-                y -= TAP + TAP_GAP
-            else:
-                height = heights[row_index]
-                if position == 0 or self.stack[position - 1] == "tap":
-                    pass
-                places.append(("row", y - height, y, row_index))
-                y -= height
-                row_index += 1
-        self.bottom = y - ring_in
-        self.top = top
-        self.row_spans = [(place[1], place[2]) for place in places if place[0] == "row"]
-        middle_y = (self.top + self.bottom) / 2
+        # Channels are sized from the nets that the set's devices bring, then
+        # once more from the units drawn, should these differ.
+        for attempt in range(2):
+            places = []   # (item, low, high)
+            y = top - ring_in
+            row_index = 0
+            for position, item in enumerate(self.stack):
+                if item == "channel":
+                    facing = [row_index - 1, row_index]
+                    nets = set()
+                    for k in facing:
+                        if 0 <= k < len(self.rows):
+                            nets |= nets_of_row[k]
+                    count = len(order_tracks(nets))
+                    height = 2 * ZONE + (count - 1) * TRACK_PITCH + TRACK
+                    places.append(("channel", y - height, y, nets))
+                    y -= height
+                elif item == "tap":
+                    y -= TAP_GAP
+                    places.append(("tap", y - TAP, y, None))
+                    y -= TAP + TAP_GAP
+                else:
+                    height = heights[row_index]
+                    if position == 0 or self.stack[position - 1] == "tap":
+                        pass
+                    places.append(("row", y - height, y, row_index))
+                    y -= height
+                    row_index += 1
+            self.bottom = y - ring_in
+            self.top = top
+            self.row_spans = [(place[1], place[2]) for place in places if place[0] == "row"]
+            middle_y = (self.top + self.bottom) / 2
 
-        # units
-        risers_of_row = {}
-        self.positions = defaultdict(list)
-        row_places = [place for place in places if place[0] == "row"]
-        for name, (rows, columns, devices) in self.sets.items():
-            cells = []
-            set_y = sum((row_places[k][1] + row_places[k][2]) / 2 for k in rows) / len(rows)
-            for k in rows:
-                _, low, high, _ = row_places[k]
-                for c in range(columns):
-                    cells.append((k, c, (c - (columns - 1) / 2) * pitch[name], (low + high) / 2 - set_y))
-            placed, score = assign(devices, {d: DEVICES[d][3] for d in devices},
-                                   [(x, y) for _, _, x, y in cells], rng)
-            placed = fill(placed, cells, MATCHED[name][2])
-            if MATCHED[name][1] and score > MOMENT_TOLERANCE:
-                raise SystemExit(f"set {name}: second moments differ by {score:.1%}")
-            core.report[f"set {name}"] = f"{columns} columns, moment spread {score:.2%}"
-            sample = Unit(devices[0])
-            for k in rows:
-                row = [placed[i] for i, cell in enumerate(cells) if cell[0] == k]
-                units = [Unit(device) if device != "dummy" else dummy_like(sample) for device in row]
-                ends = [dummy_like(sample) for _ in range(self.end_dummies)]
-                self.units[k] = ends + units + [dummy_like(sample) for _ in range(self.end_dummies)]
-                self.orders[k] = "".join(letter(unit) for unit in self.units[k])
+            # units
+            risers_of_row = {}
+            self.positions = defaultdict(list)
+            row_places = [place for place in places if place[0] == "row"]
+            for name, (rows, columns, devices) in self.sets.items():
+                cells = []
+                set_y = sum((row_places[k][1] + row_places[k][2]) / 2 for k in rows) / len(rows)
+                for k in rows:
+                    _, low, high, _ = row_places[k]
+                    for c in range(columns):
+                        cells.append((k, c, (c - (columns - 1) / 2) * pitch[name], (low + high) / 2 - set_y))
+                placed, score = assign(devices, {d: DEVICES[d][3] for d in devices},
+                                       [(x, y) for _, _, x, y in cells], rng)
+                placed = fill(placed, cells, MATCHED[name][2])
+                if MATCHED[name][1] and score > MOMENT_TOLERANCE:
+                    raise SystemExit(f"set {name}: second moments differ by {score:.1%}")
+                core.report[f"set {name}"] = f"{columns} columns, moment spread {score:.2%}"
+                sample = Unit(devices[0])
+                for k in rows:
+                    row = [placed[i] for i, cell in enumerate(cells) if cell[0] == k]
+                    units = [Unit(device) if device != "dummy" else dummy_like(sample) for device in row]
+                    ends = [dummy_like(sample) for _ in range(self.end_dummies)]
+                    self.units[k] = ends + units + [dummy_like(sample) for _ in range(self.end_dummies)]
+                    self.orders[k] = "".join(letter(unit) for unit in self.units[k])
+
+            drawn_nets = [set().union(*(unit.nets() for unit in self.units[k])) for k in range(len(self.rows))]
+            if all(drawn <= planned for drawn, planned in zip(drawn_nets, nets_of_row)):
+                break
+            nets_of_row = [planned | drawn for drawn, planned in zip(drawn_nets, nets_of_row)]
 
         # unit places before any shift
         rows_at = {}
