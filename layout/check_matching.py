@@ -362,7 +362,22 @@ def read_extracted(path):
     return counts
 
 
-def check(gds, cell_name, schematic, netlist=None):
+def read_groups(path):
+    """Groups from a JSON file: {"name": [[devices], [[moment set], ...], dummies]}."""
+    import json
+    try:
+        with open(path) as stream:
+            raw = json.load(stream)
+        return {name: (list(devices), [list(names) for names in sets], int(dummies))
+                for name, (devices, sets, dummies) in raw.items()}
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except (ValueError, TypeError) as error:
+        raise InputError(f"cannot read the groups in {path}: {error}")
+
+
+def check(gds, cell_name, schematic, netlist=None, groups=None):
+    groups = GROUPS if groups is None else groups
     ports, devices = read_schematic(schematic, cell_name)
     layout, cell = load_top_cell(gds, cell_name)
     fingers = read_fingers(layout, cell)
@@ -428,7 +443,7 @@ def check(gds, cell_name, schematic, netlist=None):
 
     # groups
     figures = {}
-    for group, (members, moment_sets, dummy_count) in GROUPS.items():
+    for group, (members, moment_sets, dummy_count) in groups.items():
         missing = [name for name in members if name not in placed]
         if missing:
             failures.append(f"group {group}: {', '.join(missing)} not found")
@@ -493,12 +508,14 @@ def main():
     parser.add_argument("--cell", default="fagra_core")
     parser.add_argument("--schematic")
     parser.add_argument("--netlist", help="extracted netlist whose fingers must be those read here")
+    parser.add_argument("--groups", help="JSON file of groups in place of the core's")
     parser.add_argument("--strict", action="store_true", help="exit 1 when a check fails")
     arguments = parser.parse_args()
     schematic = arguments.schematic or os.path.join("cells", arguments.cell + ".spice")
 
     try:
-        failures, figures = check(arguments.gds, arguments.cell, schematic, arguments.netlist)
+        groups = read_groups(arguments.groups) if arguments.groups else None
+        failures, figures = check(arguments.gds, arguments.cell, schematic, arguments.netlist, groups)
     except InputError as error:
         print(f"matching: {error}", file=sys.stderr)
         return EXIT_INPUT

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # =============================================================================
-# run_tests.sh  Known answers for the layout rule check
+# run_tests.sh  Known answers for the layout rule and matching checks
 # =============================================================================
 set -u
 
@@ -15,4 +15,7 @@ if [ -z "$python" ] || ! "$python" -c "import klayout.db" 2> /dev/null; then
 fi
 
 # Cases
-bash "$root/tests/count_cases.sh" layout "$python" "$root/tests/layout/test_check_rules.py"
+status=0
+bash "$root/tests/count_cases.sh" layout "$python" "$root/tests/layout/test_check_rules.py" || status=1
+bash "$root/tests/count_cases.sh" matching "$python" "$root/tests/layout/test_check_matching.py" || status=1
+exit $status
