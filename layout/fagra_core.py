@@ -581,9 +581,6 @@ class Block:
     # -------------------------------------------------------------------------
     def build(self, core, left, top, rng):
         ring_in = TAP + TAP_GAP
-        samples = {}
-        for name, (rows, columns, devices) in self.sets.items():
-            samples[name] = Unit(devices[0])
         heights = []
         for k, (_, content, _) in enumerate(self.rows):
             if isinstance(content, str):
@@ -643,8 +640,6 @@ class Block:
                     y -= TAP + TAP_GAP
                 else:
                     height = heights[row_index]
-                    if position == 0 or self.stack[position - 1] == "tap":
-                        pass
                     places.append(("row", y - height, y, row_index))
                     y -= height
                     row_index += 1
@@ -669,7 +664,8 @@ class Block:
                 placed = fill(placed, cells, MATCHED[name][2])
                 if MATCHED[name][1] and score > MOMENT_TOLERANCE:
                     raise SystemExit(f"set {name}: second moments differ by {score:.1%}")
-                core.report[f"set {name}"] = f"{columns} columns, moment spread {score:.2%}"
+                spread_text = f"moment spread {score:.2%}" if MATCHED[name][1] else "moments not matched"
+                core.report[f"set {name}"] = f"{columns} columns, {spread_text}"
                 sample = Unit(devices[0])
                 for k in rows:
                     row = [placed[i] for i, cell in enumerate(cells) if cell[0] == k]
