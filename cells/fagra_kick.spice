@@ -17,7 +17,7 @@ XMK4 k3    trig  limit vss  sg13_hv_nmos w=0.3u  l=10u
 * The kick current is held by a zero-Vgs copy of the replica, so it stays
 * near twice the loop current at every corner and ramp rate. An unlimited
 * kick drove the gate stack, and VO with it, past 1.3 V on fast ramps.
-XKL  limit kick  kick  vss  sg13_lv_nmos w=150u  l=10u ng=12  $ twice the replica, same finger width
+XKL  limit kick  kick  vss  sg13_lv_nmos w=150u  l=10u ng=6   $ twice the replica in 25u fingers: 12.5u ones slowed start-up
 
 * -----------------------------------------------------------------------------
 * Release once the loop conducts

@@ -71,7 +71,7 @@ DEVICES = {
     "XPM":  ("pmosHV",  2.0,    10.0,   2,       "sense",    "vbp",     "vdd"),
     "XPP":  ("pmosHV",  10.0,   1.0,    1,       "vo",       "loop_in", "vdd"),
     "XPU":  ("pmosHV",  20.0,   0.45,   2,       "trig",     "vdd",     "vdd"),
-    "XKL":  ("nmos",    150.0,  10.0,   12,      "limit",    "kick",    "kick"),
+    "XKL":  ("nmos",    150.0,  10.0,   6,       "limit",    "kick",    "kick"),
     "XS2":  ("nmos",    1.0,    10.0,   1,       "n1",       "n1",      "nm"),
     "XS4":  ("nmos",    1.0,    10.0,   1,       "nm",       "nm",      "n0"),
     "XTH":  ("nmos",    10.0,   10.0,   1,       "sense",    "vss",     "vss"),
@@ -128,20 +128,21 @@ BLOCKS = [
       ("row", "vref_hv", "down"), "channel", ("row", "vref_lv", "up")]),
     ("mirror",   "left",  "n",  1,           0,
      [("row", "mirror", "down"), "channel", ("row", ["XPU", "XPU", "XPP"], "up")]),
+    # XKL keeps 25 um fingers: at 12.5 um the kick current fell and start-up
+    # at slow on a 1 us ramp took 4.5 ms in place of 2.3. Each row faces its
+    # own channel with a tap strip beyond it, for LU.b.
     ("kick",     "right", "p",  0,           0,
-     [("row", ["XKL", "XKL", "XKL", "XTH"], "down"), "channel",
-      ("row", ["XKL", "XKL", "XKL", "XS2"], "up"), "tap",
-      ("row", ["XKL", "XKL", "XKL", "XS4"], "down"), "channel",
-      ("row", ["XKL", "XKL", "XKL", "dummy"], "up")]),
+     [("row", ["XKL", "XKL", "XKL", "XTH", "XS4"], "down"), "channel", "tap",
+      ("row", ["XKL", "XKL", "XKL", "XS2", "dummy"], "down"), "channel"]),
     ("sense",    "right", "p",  1,           1,
      [("row", ["XND", "XNO", "XMK1"], "down"), "channel", ("row", ["XMK2", "XMK3", "XMK4"], "up"), "tap",
       ("row", "sense", "down"), "channel"]),
 ]
 
 # Capacitors over the kick block, whose devices match nothing: the row (top
-# down) that their plates' stubs cross, and the plate's distance from the
-# block's edge on the bus side
-CAPACITOR_PLACES = {"XCC": (0, 5.5), "XCK": (2, 5.5), "XCG": (3, 5.5)}
+# down) that their plates' stubs cross, the plate's distance from the
+# block's edge on the bus side, and its centre above the row's middle
+CAPACITOR_PLACES = {"XCC": (0, 5.5, 0.0), "XCK": (1, 5.5, 6.0), "XCG": (1, 5.5, -6.0)}
 CAPACITOR_BLOCK  = "kick"
 
 # -----------------------------------------------------------------------------
@@ -623,9 +624,10 @@ class Block:
             places = []   # (item, low, high)
             y = top - ring_in
             row_index = 0
+            pairs = iter(channel_pairs(self.stack))
             for position, item in enumerate(self.stack):
                 if item == "channel":
-                    facing = [row_index - 1, row_index]
+                    facing = next(pairs)
                     nets = set()
                     for k in facing:
                         if 0 <= k < len(self.rows):
@@ -859,14 +861,19 @@ def riser_nets(unit):
 
 
 def channel_pairs(stack):
-    """Rows above and below each channel, by row index (-1 or past the end at a ring)."""
+    """Rows right above and below each channel by row index, -1 or the row
+    count where a ring or tap strip lies there."""
+    count = sum(isinstance(item, tuple) for item in stack)
     pairs, row = [], -1
-    for item in stack:
+    for position, item in enumerate(stack):
         if item == "channel":
-            pairs.append((row, row + 1))
+            above = row if position > 0 and isinstance(stack[position - 1], tuple) else -1
+            below = row + 1 if position + 1 < len(stack) and isinstance(stack[position + 1], tuple) else count
+            pairs.append((above, below))
         elif isinstance(item, tuple):
             row += 1
     return pairs
+
 # -----------------------------------------------------------------------------
 # Floor plan, spines and guard ring
 # -----------------------------------------------------------------------------
@@ -901,8 +908,8 @@ def draw_capacitors(core, blocks, bus_x):
     block = next(b for b in blocks if b.name == CAPACITOR_BLOCK)
     row_middles = sorted(((low + high) / 2 for low, high in block.row_spans), reverse=True)
     for name, side, top_net, bottom_net in CAPACITORS:
-        row, offset = CAPACITOR_PLACES[name]
-        middle = row_middles[row]
+        row, offset, rise = CAPACITOR_PLACES[name]
+        middle = row_middles[row] + rise
         y = min(max(middle - side / 2, block.bottom + TAP), block.top - TAP - side)
         x = block.left + offset if block.side == "right" else block.right - offset - side
         core.capacitor(name, side, top_net, bottom_net, x, y, middle, bus_x, block.name)
