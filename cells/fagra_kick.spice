@@ -23,7 +23,7 @@ XKB  vbp   trig  limit vss  sg13_hv_nmos w=1u    l=5u         $ shares the limit
 * The kick current is held by a zero-Vgs copy of the replica, so it stays
 * near three times the loop unit at every corner and ramp rate. An unlimited
 * kick drove the gate stack, and VO with it, past 1.3 V on fast ramps.
-XKL  limit kick  kick  vss  sg13_lv_nmos w=150u  l=10u ng=6   $ three replicas, same finger width
+XKL  limit kick  kick  vss  sg13_lv_nmos w=150u  l=10u ng=6   $ three replicas in 25u fingers: 12.5u ones slowed start-up
 
 * -----------------------------------------------------------------------------
 * Release once VO is up

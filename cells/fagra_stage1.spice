@@ -8,13 +8,13 @@
 * -----------------------------------------------------------------------------
 * A third-size copy of stage 2 sets the loop unit, so the bias tracks the
 * stage-2 current over process and temperature and VO keeps a fixed sink.
-XRL  vo    kick  kick  vss  sg13_lv_nmos w=50u   l=10u ng=2   $ third of stage 2: 0.46 nA at ss, 0 C
-XRH  kick  kick  vss   vss  sg13_hv_nmos w=25u   l=10u ng=5   $ stage-2 diode density in its 5u fingers, long for DIBL
+XRL  vo    kick  kick  vss  sg13_lv_nmos w=50u   l=10u ng=2   $ third of stage 2 in its 25u fingers: 0.46 nA at ss, 0 C
+XRH  kick  kick  vss   vss  sg13_hv_nmos w=23.34u l=10u ng=2  $ third of the stage-2 diode in its 11.67u fingers, long for DIBL
 
 * -----------------------------------------------------------------------------
 * Mirror to VBP
 * -----------------------------------------------------------------------------
-XMN  vbp   kick  vss   vss  sg13_hv_nmos w=25u   l=10u ng=5   $ matched to XRH
+XMN  vbp   kick  vss   vss  sg13_hv_nmos w=23.34u l=10u ng=2  $ matched to XRH
 XPD  vbp   vbp   vdd   vdd  sg13_hv_pmos w=4u    l=10u ng=4   $ unit of four 1u fingers, long for DIBL
 
 * -----------------------------------------------------------------------------
@@ -27,7 +27,7 @@ XPG  vg    vbp   vdd   vdd  sg13_hv_pmos w=4u    l=10u ng=4   $ unit current int
 XS1  vg    vg    n1    vss  sg13_hv_nmos w=240u  l=2u  ng=24  $ XSN's density at four times its current
 XS2  n1    n1    nm    vss  sg13_lv_nmos w=1u    l=10u        $ two lv diodes set VO - VREF
 XS4  nm    nm    n0    vss  sg13_lv_nmos w=1u    l=10u        $ second of the pair
-XS3  n0    n0    vss   vss  sg13_hv_nmos w=25u   l=10u ng=5   $ stage-2 diode density
+XS3  n0    n0    vss   vss  sg13_hv_nmos w=23.34u l=10u ng=2  $ stage-2 diode density
 
 * -----------------------------------------------------------------------------
 * Flipped voltage follower
