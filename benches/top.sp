@@ -65,6 +65,20 @@ xtop   vdd vddl 0 vref pad s_vo s_vref s_out s_gnd  fagra_top
 cref   vref  0  2p
 cpad   pad   0  30p
 
+* -----------------------------------------------------------------------------
+* Reference copy at its operating point
+* -----------------------------------------------------------------------------
+* A second macro on a steady supply, test mode off, holds the conducting
+* operating point for the whole record. The main circuit's settling after its
+* supply ramp is read against it, not against the main record itself.
+vsref  sref    0  {vdd}
+rsref  sref    vdd_op  20
+vlref  vddl_op 0  {vddl}
+xop    vdd_op vddl_op 0 vref_op pad_op 0 0 0 0  fagra_top
+crop   vref_op 0  2p
+cpop   pad_op  0  30p
+.nodeset v(xop.vo)={0.8} v(vref_op)={0.4}
+
 .control
 set num_threads=1
 
@@ -99,6 +113,34 @@ let started = conducting_ok
 if started eq 0
   let failures = failures + 1
   echo "top: reference not started"
+end
+
+* -----------------------------------------------------------------------------
+* Settling after the supply ramp
+* -----------------------------------------------------------------------------
+* VREF against the copy's operating point, over the record up to the ripple.
+meas tran op_idd_sink avg i(vsref)     from=5m to=6m
+meas tran op_vo       avg v(xop.vo)    from=5m to=6m
+meas tran op_vref     avg v(vref_op)   from=5m to=6m
+let conducting_idd  = -op_idd_sink
+let conducting_vo   = op_vo
+let conducting_vref = op_vref
+.include $ROOT/benches/lib/conducting.spi
+let op_ok = conducting_ok
+
+let before_ripple = vecmax((time le 6m) * vector(length(time)))
+let settle_wave   = v(vref)[0,before_ripple]
+let settle_final  = op_vref
+let settle_from   = 110u
+let settle_band   = 0.01
+.include $ROOT/benches/lib/settle.spi
+let settled = settle_ok and op_ok
+if settled
+  let settle_ms = settle_time * 1e3
+  echo "top: VREF within 1% of the operating point $&op_vref V from $&settle_ms ms after the ramp"
+else
+  let failures = failures + 1
+  echo "top: no settling time, operating point conducting $&op_ok, record settled $&settle_ok"
 end
 
 * -----------------------------------------------------------------------------
@@ -270,6 +312,9 @@ if started
   echo "vo_v = $&vo_v"
   echo "idd_na = $&idd"
   echo "vref_hold_error_pct = $&vref_hold_error"
+  if settled
+    echo "settle_ms = $&settle_ms"
+  end
   if ceiling_ok
     let vref_excursion = vref_swing * 1000
     echo "vo_max_v = $&vo_peak"
