@@ -42,6 +42,6 @@ XNV  nv    vo    vss   vss  sg13_hv_nmos w=1u    l=2u         $ off while VO is 
 * Off-state leakage pulls the kick node up for as long as the release is off,
 * so the kick is armed on a supply that rises slowly or sits still. Once VO
 * is up, XNO sinks decades more than it.
-XPU  trig  vdd   vdd   vdd  sg13_hv_pmos w=20u   l=0.45u ng=2 $ 20 fA at ss, 0 C, 0.2 nA at ff, 70 C
+XPU  trig  vdd   vdd   vdd  sg13_hv_pmos w=20u   l=0.45u ng=4 $ 20 fA at ss, 0 C, 0.2 nA at ff, 70 C
 
 .ends fagra_kick

@@ -24,7 +24,7 @@ XPD  vbp   vbp   vdd   vdd  sg13_hv_pmos w=4u    l=10u ng=4   $ unit of four 1u 
 * VDD - VG. The sense pair XS1 and XSN therefore runs at a low current
 * density, which takes VG down without moving VO (VO = VG - Vgs of XSN).
 XPG  vg    vbp   vdd   vdd  sg13_hv_pmos w=4u    l=10u ng=4   $ unit current into the stack
-XS1  vg    vg    n1    vss  sg13_hv_nmos w=240u  l=2u  ng=24  $ XSN's density at four times its current
+XS1  vg    vg    n1    vss  sg13_hv_nmos w=240u  l=2u  ng=16  $ XSN's density at four times its current
 XS2  n1    n1    nm    vss  sg13_lv_nmos w=1u    l=10u        $ two lv diodes set VO - VREF
 XS4  nm    nm    n0    vss  sg13_lv_nmos w=1u    l=10u        $ second of the pair
 XS3  n0    n0    vss   vss  sg13_hv_nmos w=23.34u l=10u ng=2  $ stage-2 diode density
@@ -33,8 +33,8 @@ XS3  n0    n0    vss   vss  sg13_hv_nmos w=23.34u l=10u ng=2  $ stage-2 diode de
 * Flipped voltage follower
 * -----------------------------------------------------------------------------
 XPS  loop_out vbp vdd  vdd  sg13_hv_pmos w=1u    l=10u        $ quarter unit sense current, one mirror finger
-XSN  loop_out vg  vo   vss  sg13_hv_nmos w=60u   l=2u  ng=6   $ sense, 60 mV of XPG headroom at ss, 70 C, 1.6 V
-XPP  vo    loop_in vdd vdd  sg13_hv_pmos w=10u   l=1u         $ pass, 0.3 uA at fast, 70 C
+XSN  loop_out vg  vo   vss  sg13_hv_nmos w=60u   l=2u  ng=4   $ sense, 60 mV of XPG headroom at ss, 70 C, 1.6 V
+XPP  vo    loop_in vdd vdd  sg13_hv_pmos w=10u   l=1u  ng=2   $ pass, 0.3 uA at fast, 70 C
 
 * The top plate is on loop_in, so the bottom plate's capacitance to the
 * substrate sits on vdd. On loop_in it would hold the pass gate below the

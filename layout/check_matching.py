@@ -46,7 +46,7 @@ GROUPS = {
     # group     devices                                     moment sets                            dummies
     "vref":     (["XLV", "XRL", "XHV", "XRH", "XMN", "XS3"], [["XLV", "XRL"], ["XHV", "XRH", "XMN"]], 0),
     "sense":    (["XS1", "XSN"],                             [["XS1", "XSN"]],                         2),
-    "mirror":   (["XPD", "XPG", "XPS", "XPM"],               [],                                       0),
+    "mirror":   (["XPD", "XPG"],                             [["XPD", "XPG"]],                         0),
 }
 
 CENTROID_TOLERANCE = 0.1    # um

@@ -57,35 +57,36 @@ PORTS = ["vdd", "vss", "vss2", "vo", "vref", "vbp", "loop_out", "loop_in"]
 # diffusion.
 # device   kind      w (um)  l (um)  fingers  drain       gate       source
 DEVICES = {
-    "XLV":  ("nmos",    150.0,  10.0,   12,      "vo",       "vref",    "vref"),
-    "XRL":  ("nmos",    75.0,   10.0,   6,       "vo",       "kick",    "kick"),
-    "XHV":  ("nmosHV",  70.0,   10.0,   8,       "vref",     "vref",    "vss2"),
-    "XRH":  ("nmosHV",  35.0,   10.0,   4,       "kick",     "kick",    "vss"),
-    "XMN":  ("nmosHV",  35.0,   10.0,   4,       "vbp",      "kick",    "vss"),
-    "XS3":  ("nmosHV",  35.0,   10.0,   4,       "n0",       "n0",      "vss"),
-    "XS1":  ("nmosHV",  40.0,   2.0,    4,       "vg",       "vg",      "n1"),
-    "XSN":  ("nmosHV",  20.0,   2.0,    2,       "loop_out", "vg",      "vo"),
-    "XPD":  ("pmosHV",  2.0,    10.0,   2,       "vbp",      "vbp",     "vdd"),
-    "XPG":  ("pmosHV",  2.0,    10.0,   2,       "vg",       "vbp",     "vdd"),
+    "XLV":  ("nmos",    150.0,  10.0,   6,       "vo",       "vref",    "vref"),
+    "XRL":  ("nmos",    50.0,   10.0,   2,       "vo",       "kick",    "kick"),
+    "XHV":  ("nmosHV",  70.02,  10.0,   6,       "vref",     "vref",    "vss2"),
+    "XRH":  ("nmosHV",  23.34,  10.0,   2,       "kick",     "kick",    "vss"),
+    "XMN":  ("nmosHV",  23.34,  10.0,   2,       "vbp",      "kick",    "vss"),
+    "XS3":  ("nmosHV",  23.34,  10.0,   2,       "n0",       "n0",      "vss"),
+    "XS1":  ("nmosHV",  240.0,  2.0,    16,      "vg",       "vg",      "n1"),
+    "XSN":  ("nmosHV",  60.0,   2.0,    4,       "loop_out", "vg",      "vo"),
+    "XPD":  ("pmosHV",  4.0,    10.0,   4,       "vbp",      "vbp",     "vdd"),
+    "XPG":  ("pmosHV",  4.0,    10.0,   4,       "vg",       "vbp",     "vdd"),
     "XPS":  ("pmosHV",  1.0,    10.0,   1,       "loop_out", "vbp",     "vdd"),
-    "XPM":  ("pmosHV",  2.0,    10.0,   2,       "sense",    "vbp",     "vdd"),
-    "XPP":  ("pmosHV",  10.0,   1.0,    1,       "vo",       "loop_in", "vdd"),
-    "XPU":  ("pmosHV",  20.0,   0.45,   2,       "trig",     "vdd",     "vdd"),
+    "XPM":  ("pmosHV",  0.5,    10.0,   1,       "sense",    "vbp",     "vdd"),
+    "XPP":  ("pmosHV",  10.0,   1.0,    2,       "vo",       "loop_in", "vdd"),
+    "XPU":  ("pmosHV",  20.0,   0.45,   4,       "trig",     "vdd",     "vdd"),
     "XKL":  ("nmos",    150.0,  10.0,   6,       "limit",    "kick",    "kick"),
     "XS2":  ("nmos",    1.0,    10.0,   1,       "n1",       "n1",      "nm"),
     "XS4":  ("nmos",    1.0,    10.0,   1,       "nm",       "nm",      "n0"),
-    "XTH":  ("nmos",    10.0,   10.0,   1,       "sense",    "vss",     "vss"),
-    "XND":  ("nmosHV",  3.0,    10.0,   1,       "sense",    "sense",   "vss"),
-    "XNO":  ("nmosHV",  1.0,    10.0,   1,       "trig",     "sense",   "vss"),
-    "XMK1": ("nmosHV",  0.3,    10.0,   1,       "vdd",      "trig",    "k1"),
-    "XMK2": ("nmosHV",  0.3,    10.0,   1,       "k1",       "trig",    "k2"),
-    "XMK3": ("nmosHV",  0.3,    10.0,   1,       "k2",       "trig",    "k3"),
-    "XMK4": ("nmosHV",  0.3,    10.0,   1,       "k3",       "trig",    "limit"),
+    "XKB":  ("nmosHV",  1.0,    5.0,    1,       "vbp",      "trig",    "limit"),
+    "XND":  ("nmosHV",  1.0,    10.0,   1,       "sense",    "sense",   "vss"),
+    "XNO":  ("nmosHV",  4.0,    5.0,    1,       "trig",     "sense",   "nv"),
+    "XNV":  ("nmosHV",  1.0,    2.0,    1,       "nv",       "vo",      "vss"),
+    "XMK1": ("nmosHV",  2.0,    5.0,    1,       "vdd",      "trig",    "k1"),
+    "XMK2": ("nmosHV",  2.0,    5.0,    1,       "k1",       "trig",    "k2"),
+    "XMK3": ("nmosHV",  2.0,    5.0,    1,       "k2",       "trig",    "k3"),
+    "XMK4": ("nmosHV",  2.0,    5.0,    1,       "k3",       "trig",    "limit"),
 }
 
 # device   side (um)  top plate  bottom plate
 CAPACITORS = [
-    ("XCC",  30.0,      "loop_in", "vdd"),
+    ("XCC",  50.0,      "loop_in", "vdd"),
     ("XCK",  12.0,      "trig",    "vdd"),
     ("XCG",  8.0,       "vg",      "vss"),
 ]
@@ -117,26 +118,33 @@ MATCHED = {
     "vref_lv":   (["XLV", "XRL"],              True,                 []),
     "vref_hv":   (["XHV", "XRH", "XMN"],       True,                 ["XS3"]),
     "sense":     (["XS1", "XSN"],              True,                 []),
-    # XPS is a single unit on the centre, so only centroids can agree
-    "mirror":    (["XPD", "XPG", "XPS", "XPM"], False,               []),
+    "mirror":    (["XPD", "XPG"],              True,                 []),
 }
 
 BLOCKS = [
-    # name       side     well  end dummies  inner dummy pairs  stack
-    ("stage2",   "left",  "p",  1,           0,
-     [("row", "vref_lv", "down"), "channel", ("row", "vref_hv", "up"), "tap",
-      ("row", "vref_hv", "down"), "channel", ("row", "vref_lv", "up")]),
+    # name       side     well  end dummies  inner dummy pairs (a set's)  stack
+    # Two spare pairs let XLV and XRL reach equal second moments. Every row
+    # faces a channel of its own with a tap strip beyond, for LU.b along the
+    # 25 um lv fingers, and no two rows of one set face each other: the shift
+    # that parts facing risers would unbalance the second moments.
+    ("stage2",   "left",  "p",  1,           {"vref_lv": 2},
+     [("row", "vref_lv", "down"), "channel", "tap", ("row", "vref_hv", "down"), "channel", "tap",
+      "channel", ("row", "vref_hv", "up"), "tap", "channel", ("row", "vref_lv", "up")]),
+    # XPS and XPM copy the unit at a quarter and an eighth, off the pair. A
+    # matched row sits above each channel it shares, so only the listed row
+    # below it moves to part the risers.
     ("mirror",   "left",  "n",  1,           0,
-     [("row", "mirror", "down"), "channel", ("row", ["XPU", "XPU", "XPP"], "up")]),
+     [("row", "mirror", "down"), "channel", ("row", ["XPU", "XPU", "XPU", "XPU", "XPP", "XPP", "XPM", "XPS"], "up"), "tap",
+      ("row", "mirror", "down"), "channel"]),
     # XKL keeps 25 um fingers: at 12.5 um the kick current fell and start-up
     # at slow on a 1 us ramp took 4.5 ms in place of 2.3. Each row faces its
     # own channel with a tap strip beyond it, for LU.b.
     ("kick",     "right", "p",  0,           0,
-     [("row", ["XKL", "XKL", "XKL", "XTH", "XS4"], "down"), "channel", "tap",
-      ("row", ["XKL", "XKL", "XKL", "XS2", "dummy"], "down"), "channel"]),
-    ("sense",    "right", "p",  1,           1,
-     [("row", ["XND", "XNO", "XMK1"], "down"), "channel", ("row", ["XMK2", "XMK3", "XMK4"], "up"), "tap",
-      ("row", "sense", "down"), "channel"]),
+     [("row", ["XKL", "XKL", "XKL", "XS4"], "down"), "channel", "tap",
+      ("row", ["XKL", "XKL", "XKL", "XS2"], "down"), "channel"]),
+    ("sense",    "right", "p",  1,           2,
+     [("row", "sense", "down"), "channel", ("row", ["XND", "XNO", "XNV", "XKB"], "up"), "tap",
+      ("row", "sense", "down"), "channel", ("row", ["XMK1", "XMK2", "XMK3", "XMK4"], "up")]),
 ]
 
 # Capacitors over the kick block, whose devices match nothing: the row (top
@@ -566,7 +574,8 @@ class Block:
         for name, rows in matched_rows.items():
             devices, _, fillers = MATCHED[name]
             counts = {device: DEVICES[device][3] for device in devices + fillers}
-            total = sum(counts.values()) + 2 * self.inner_pairs
+            inner = self.inner_pairs.get(name, 0) if isinstance(self.inner_pairs, dict) else self.inner_pairs
+            total = sum(counts.values()) + 2 * inner
             columns = math.ceil(total / len(rows))
             odd = any(n % 2 for n in counts.values())
             if odd and (len(rows) % 2 == 0 or columns % 2 == 0):
