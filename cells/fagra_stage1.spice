@@ -43,7 +43,7 @@ XPP  vo    loop_in vdd vdd  sg13_hv_pmos w=10u   l=1u  ng=2   $ pass, 0.3 uA at 
 * current takes microseconds to correct the pass current that a lag lets
 * through. At 1.35 pF the sense drain's capacitance to the substrate left a
 * 1.7% lag, and VO moved 0.9% under the converter's ripple at typical.
-XCC  loop_in vdd   cap_cmim w=50u l=50u                       $ 3.75 pF dominant pole, pass off at power-up
+XCC  loop_in vdd   cap_cmim w=43u l=58u                       $ 3.75 pF dominant pole, pass off at power-up
 
 * -----------------------------------------------------------------------------
 * Ripple filter

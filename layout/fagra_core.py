@@ -84,11 +84,11 @@ DEVICES = {
     "XMK4": ("nmosHV",  2.0,    5.0,    1,       "k3",       "trig",    "limit"),
 }
 
-# device   side (um)  top plate  bottom plate
+# device   width (um)  height (um)  top plate  bottom plate
 CAPACITORS = [
-    ("XCC",  50.0,      "loop_in", "vdd"),
-    ("XCK",  12.0,      "trig",    "vdd"),
-    ("XCG",  8.0,       "vg",      "vss"),
+    ("XCC",  43.0,     58.0,      "loop_in", "vdd"),
+    ("XCK",  12.0,     12.0,      "trig",    "vdd"),
+    ("XCG",  8.0,      8.0,       "vg",      "vss"),
 ]
 
 # -----------------------------------------------------------------------------
@@ -128,7 +128,7 @@ BLOCKS = [
     # 25 um lv fingers, and no two rows of one set face each other: the shift
     # that parts facing risers would unbalance the second moments.
     ("stage2",   "left",  "p",  1,           {"vref_lv": 2},
-     [("row", "vref_lv", "down"), "channel", "tap", ("row", "vref_hv", "down"), "channel", "tap",
+     [("row", "vref_lv", "down"), "channel", "tap", ("row", "vref_hv", "down"), "channel",
       "channel", ("row", "vref_hv", "up"), "tap", "channel", ("row", "vref_lv", "up")]),
     # XPS and XPM copy the unit at a quarter and an eighth, off the pair. A
     # matched row sits above each channel it shares, so only the listed row
@@ -143,15 +143,19 @@ BLOCKS = [
      [("row", ["XKL", "XKL", "XKL", "XS4"], "down"), "channel", "tap",
       ("row", ["XKL", "XKL", "XKL", "XS2"], "down"), "channel"]),
     ("sense",    "right", "p",  1,           2,
-     [("row", "sense", "down"), "channel", ("row", ["XND", "XNO", "XNV", "XKB"], "up"), "tap",
-      ("row", "sense", "down"), "channel", ("row", ["XMK1", "XMK2", "XMK3", "XMK4"], "up")]),
+     [("row", "sense", "down"), "channel", "channel", ("row", "sense", "up")]),
+    ("release",  "right", "p",  0,           0,
+     [("row", ["XND", "XNO", "XNV", "XKB"], "down"), "channel", ("row", ["XMK1", "XMK2", "XMK3", "XMK4"], "up")]),
 ]
 
-# Capacitors over the kick block, whose devices match nothing: the row (top
-# down) that their plates' stubs cross, the plate's distance from the
-# block's edge on the bus side, and its centre above the row's middle
-CAPACITOR_PLACES = {"XCC": (0, 5.5, 0.0), "XCK": (1, 5.5, 6.0), "XCG": (1, 5.5, -6.0)}
-CAPACITOR_BLOCK  = "kick"
+# Capacitors over blocks whose devices match nothing: the block, the row (top
+# down) that their plates' stubs cross, the plate's distance from the block's
+# edge on the bus side, and its centre above the row's middle
+CAPACITOR_PLACES = {
+    "XCC": ("kick",    0, 5.5,  0.0),
+    "XCG": ("release", 0, 5.5,  -1.5),
+    "XCK": ("release", 1, 23.0, 0.0),
+}
 
 # -----------------------------------------------------------------------------
 # Dimensions (um)
@@ -508,13 +512,13 @@ class Core:
     # -------------------------------------------------------------------------
     # MIM capacitors
     # -------------------------------------------------------------------------
-    def capacitor(self, name, side, top_net, bottom_net, x, y, middle, bus_x, block):
+    def capacitor(self, name, width, height, top_net, bottom_net, x, y, middle, bus_x, block):
         """A MIM with both plates brought to stacks on the side toward the bus."""
-        self.place(self.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
+        self.place(self.pcell("cmim", w=f"{width:g}u", l=f"{height:g}u"), x, y)
         stack_top = self.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
         stack_bottom = self.pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
         toward = 1 if bus_x > x else -1
-        edge = x + side if toward > 0 else x
+        edge = x + width if toward > 0 else x
         level_bottom, level_top = middle - 1.2, middle + 1.2
 
         # bottom plate on Metal5, top plate on TopMetal1
@@ -914,14 +918,14 @@ def spine_nets(core):
 
 
 def draw_capacitors(core, blocks, bus_x):
-    block = next(b for b in blocks if b.name == CAPACITOR_BLOCK)
-    row_middles = sorted(((low + high) / 2 for low, high in block.row_spans), reverse=True)
-    for name, side, top_net, bottom_net in CAPACITORS:
-        row, offset, rise = CAPACITOR_PLACES[name]
+    for name, width, height, top_net, bottom_net in CAPACITORS:
+        block_name, row, offset, rise = CAPACITOR_PLACES[name]
+        block = next(b for b in blocks if b.name == block_name)
+        row_middles = sorted(((low + high) / 2 for low, high in block.row_spans), reverse=True)
         middle = row_middles[row] + rise
-        y = min(max(middle - side / 2, block.bottom + TAP), block.top - TAP - side)
-        x = block.left + offset if block.side == "right" else block.right - offset - side
-        core.capacitor(name, side, top_net, bottom_net, x, y, middle, bus_x, block.name)
+        y = min(max(middle - height / 2, block.bottom + TAP), block.top - TAP - height)
+        x = block.left + offset if block.side == "right" else block.right - offset - width
+        core.capacitor(name, width, height, top_net, bottom_net, x, y, middle, bus_x, block.name)
 
 
 def draw_bus(core, nets, bus_left, bus_right):
