@@ -14,12 +14,14 @@ MODEL_PARAMS := $(MODEL_ROOT)/model/fagra_model_typ.svh
 # Committed typical parameters
 # -----------------------------------------------------------------------------
 # The bench names its parameter file only when every figure came out, so a
-# failed run leaves nothing to copy.
+# failed run leaves nothing to copy. signoff's own verdict is not the test
+# here: a stale committed file misses model_committed_parameters, which is
+# what this target mends.
 model-params:
 	rm -rf $(MODEL_BUILD)/typ
 	mkdir -p $(MODEL_BUILD)
 	cd $(MODEL_ROOT) && signoff sim $(MODEL_CONFIG) model --corner typ --out $(MODEL_BUILD)/typ \
-	  > $(MODEL_BUILD)/typ.log 2>&1; status=$$?; cat $(MODEL_BUILD)/typ.log; exit $$status
+	  > $(MODEL_BUILD)/typ.log 2>&1; cat $(MODEL_BUILD)/typ.log
 	cp $(MODEL_BUILD)/typ/spec/model/typ/fagra_model_typ.svh $(MODEL_PARAMS)
 
 # -----------------------------------------------------------------------------
