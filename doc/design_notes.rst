@@ -521,3 +521,137 @@ it was written (those runs are not kept).
   the time constant. The fall to VREF still begins with a bump of 2 to 17 mV
   that the model does not have, so its settling there is 5 to 11% late
   (the model_pad_settling row).
+
+27 Stage 1 out of regulation at 1.6 V and 70 C
+===============================================
+
+The gate stack holds four gate-source voltages (XS1, the two lv diodes and
+XS3), 1.52 V at ss, 70 C, and XPG feeds it from VDD. At 1.6 V and 70 C XPG
+was left with less drain voltage than its saturation voltage at every
+corner: 79 against 133 mV at ss, 101 against 150 mV at tt and 124 against
+179 mV at ff. VO then fell 15 to 19 mV from 1.7 to 1.6 V, its supply gain
+there was 150 to 187 mV/V, and the same knee moved VO by 1.2 to 1.7% under
+the converter's ripple at the 70 C, 1.6 V crossings.
+
+VO equals the stack less the Vgs of the sense device XSN, so the stack can
+only come down with XSN's Vgs if VO is to stay put. The sense pair XS1 and
+XSN therefore runs at about a sixth of its former current density. Three
+changes make that up:
+
+- The bias replica is a third of stage 2 instead of a half (XRL 50 um, XRH,
+  XMN and XS3 23.34 um), so every mirror current is two thirds of what it
+  was. This alone also takes the supply current at fast, 70 C, 3.3 V from
+  566 to about 430 nA.
+- XPS gives XSN a quarter of a unit instead of a half.
+- XS1 and XSN are 240 and 60 um wide at 2 um, four to one like their
+  currents.
+
+The PMOS mirror units are twice as wide (4 um at 10 um), which takes XPG's
+saturation voltage toward its weak-inversion floor. Attempts, each from
+plain ngspice DC sweeps of the core's schematic (XPG's drain voltage less its
+saturation voltage at 1.6 V, 70 C, worst of ss, tt, ff, sf and fs; VO − VREF
+at ff, 0 C, the lowest over the corners):
+
+===========================================================  ============  ==========
+Change                                                       XPG margin    VO − VREF
+===========================================================  ============  ==========
+None                                                         −55 mV        0.373 V
+Sense pair ten times as wide at 2 um, PMOS four times         +20 mV        0.373 V
+Sense pair ten times as wide at 1 um                          −11 mV        0.373 V
+One hv diode in place of the two lv diodes                    −84 mV        0.507 V
+Replica a third, sense pair ten times as wide                 +85 mV        0.346 V
+Replica a third, stack at half a unit, sense pair 100 um      +84 mV        0.339 V
+Kept: replica a third, quarter-unit sense, sense 240/60 um    +61 mV        0.348 V
+===========================================================  ============  ==========
+
+The hv diode (one gate-source voltage of about VREF with body effect) would
+have made VO − VREF flat over temperature, but 0.5 V of it leaves no room for
+XPG. A shorter sense pair lost its density gain to the short-channel
+threshold and its DIBL doubled the line sensitivity. VO − VREF is a PTAT
+voltage of the two lv diodes, so every density change that lowers VO at
+70 C lowers it 1.26 times less at 0 C; the kept design gives up 25 mV of it
+at ff, 0 C, and 48 mV stays above the 0.3 V floor.
+
+Fix: the sizes above in cells/fagra_stage1.spice. Own row
+stage1_low_supply_gain holds VO's supply gain from 1.6 to 1.7 V to 20 mV/V
+at 0 and 70 C at every corner; the schematic gives 3.5 to 5.4 mV/V.
+
+28 Start-up resting on VO's slow charge
+=======================================
+
+On a 100 us ramp at ss, 0 C the first stage sat for about 1.2 ms with VO 16
+to 20 mV above VREF before it took off, and VREF settled 2.8 ms after the
+ramp. Saving the kick's and the replica's currents showed why. The kick
+feeds the kick node, which the replica XRL joins to VO: while VO is low, XRL
+conducts in reverse and carries the kick current into VO, and from VO
+through XLV into VREF's 2 pF. The kick node stays pinned some 25 mV above VO,
+under the threshold of XRH and XMN, so no current reached VBP until VO and
+VREF had charged to about 0.4 V at the kick's 1.3 nA. Only then did VBP fall,
+and XPG charge the gate-stack node vg, which must rise by a volt before the
+pass device drives VO. The release, a mirror of the loop current, also saw
+the kick's own current and began to let go during that wait.
+
+Fix, in cells/fagra_kick.spice:
+
+- XKB draws part of the limited kick from VBP, so the PMOS mirrors feed the
+  gate stack from the first microseconds and vg rises while VO and VREF
+  charge.
+- The release passes through XNV, an hv device whose gate is VO, so it acts
+  only once VO is above the hv threshold. The release branch is an eighth of
+  a unit (XPM) with a mirror gain of eight (XND, XNO), and XTH, the
+  threshold sink that kept a dead loop's picoamps from the release, is gone:
+  a dead loop has VO near zero, which XNV already blocks.
+
+On the schematic at ss, 0 C (plain ngspice, 100 us ramp) VO − VREF rises
+from the ramp on with no plateau, and VO and VREF are within 1% by 1.5 ms
+after the ramp. Feeding the kick into vg directly was tried first and drove
+VO to 1.5 V at slow and 2.4 V at fast, because the sense device had no bias
+yet; feeding it wholly into VBP gave 1.5 V at slow for the same reason. VO's
+highest value on a 1 us ramp to 3.3 V is 0.94 V over the five process
+corners at 0 and 70 C. Restart after a 1 ms dip to 0.8 V takes 2.2 ms at
+ss, 0 C against 0.8 ms before: the larger sense pair puts about 1 pF on vg,
+which the unit current recharges once the dip has pulled vg down.
+
+Covered by: own row top_settling, the whole circuit's VREF within 1% of a
+second macro's operating point after its supply ramp, at every corner.
+
+29 Loop node lagging a supply edge
+==================================
+
+With the wider sense pair and a quarter-unit sense current, VO moved 0.9%
+under the converter's ripple at typical, 3.0 V (schematic, plain ngspice,
+ripple as in the top bench), against 0.5% before. A 100 mV supply step
+showed the cause: the loop node lagged VDD by 1.7 mV through XCC, because
+XSN's three times wider drain added capacitance to the substrate, and the
+pass device let through a current step that the small sense current took
+5 us to correct. VO peaked 10.7 mV high.
+
+Fix: XCC from 1.35 to 3.75 pF (43 by 58 um, drawn over the kick limit). The
+peak after the step fell to 6.1 mV, and under ripple VO moved 0.58% at
+typical and 0.67 to 0.83% at the 70 C, 1.6 V crossings that had failed at
+1.2 to 1.7%. The loop's phase margin stays above 57 degrees.
+
+30 Finger width of the zero-Vgs devices
+=======================================
+
+The second drawing first cut stage 2's lv fingers from 25 to 12.5 um for
+LU.b. The kit's lv model gives a zero-Vgs device less current per micron in
+narrower fingers: 150 um at 10 um with a drain at 0.4 V, ss, 0 C, carries
+13.5, 7.8, 4.3 and 2.4 nA in 3, 6, 12 and 24 fingers (plain ngspice). With 12
+fingers VREF fell 20 mV and the stage-2 current at slow, 0 C halved, under
+its 1 nA floor; the kick limit XKL in 12.5 um fingers had already slowed the
+start-up at slow from 2.3 to 4.5 ms. The hv diodes change by under 5%
+between 5 and 11.67 um fingers.
+
+Fix: XLV, XRL and XKL keep 25 um fingers, and each of their rows faces a
+channel with a tap strip beyond it, so LU.b holds.
+
+31 Facing rows of one matched set
+=================================
+
+With stage 2's two hv rows facing one channel, the layout script parted
+their risers by shifting the two rows apart, which is symmetric about the
+centre but changes each device's second moment by a different amount: the
+GDS check found XHV, XRH and XMN 16% apart. Fix: no two rows of one matched
+set face each other (layout/fagra_core.py), and a matched row sits above
+every channel it shares, so only the listed row below it moves.

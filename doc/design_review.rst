@@ -110,9 +110,10 @@ not work. Each departure is listed below with its reason.
 - Every bench feeds VDD through 20 ohm, the DC, AC and noise benches
   included, and every core bench holds the disabled follower on VBP as the
   next stage (design notes, note 10).
-- The conduction guards use 0.4 nA rather than a tenth of the typical
-  current, because the conducting core draws 4.2 nA at slow, 0 C, which is
-  itself under a tenth of its typical 45 nA.
+- The conduction guard (benches/lib/conducting.spi) takes 1 nA of supply
+  current rather than a tenth of the typical current, because the
+  conducting core draws 2.9 nA at slow, 0 C, itself under a tenth of its
+  typical 30 nA, and it also requires VO at least 0.3 V above VREF.
 
 4 Review of the first whole design
 ==================================
@@ -318,3 +319,150 @@ model is printed by the model bench at every corner.
 Covered by: the logic bench (logic.failures and logic.reset_unknown_outputs)
 and the model bench at every corner, in the signoff run, and the planted
 logic fault in signoff/fagra.toml.
+
+7 Review of the built specification
+===================================
+
+The design that first met every row of the specification with the core
+drawn and extracted was reviewed by running its main command on a clean
+clone, by reading its netlists, benches and layout script, by measuring
+its GDS and extraction, and by simulating the top bench at slow and fast
+with the inner nodes saved. The cases below came out of it, each with its
+failing case, severity, fix and the row or test that covers it now. R27,
+test mode's move of VREF, belongs to the drawing of the whole macro and is
+not yet mended.
+
+R21 The main command failed
+---------------------------
+
+Failing case (serious): ``make`` ran the top bench for 4.5 minutes and
+then exited 2, because signoff sim cuts its printed line short after the
+first figures and the Makefile looked for VO and the supply current in that
+line. ``make gds`` with PYTHON_EXE unset stopped on "Permission denied", and
+a clone under a path with an upper-case letter failed ``make test`` at
+once, since ngspice folds the d_cosim line to lower case.
+
+Fix: ``make`` reads VREF, VO and the supply current from the run's
+spec/values.csv (benches/top_figures.py) and names the netlists they came
+from. The Makefile takes the same tool defaults as .ci/run, which also
+checks Magic and Netgen. The co-simulation deck names the controller image
+by a lower-case link beside it.
+
+Covered by: tests/benches/test_top_figures.py (a table with the rows, one
+without, a garbled one), tests/ctrl/test_cosim_case.sh (the co-simulation
+run through a path with upper-case letters), and ``make`` on a clean clone.
+
+R22 Figures from a dead operating point
+---------------------------------------
+
+Failing case (serious): the settle, startup, restart, mismatch, tc and
+headroom benches took their final or reference values from an operating
+point guarded only by a supply current above 0.4 nA. The zero-current state
+with the kick armed draws 16.7 nA, so a dead operating point would have
+stood as the final value, and a dead transient near it would have settled
+at once.
+
+Fix: one guard fragment, benches/lib/conducting.spi, used by every core,
+top and model bench: supply current above 1 nA and VO at least 0.3 V above
+VREF, at every sweep point or at the operating point. The transient benches
+also hold the operating point to the end of their own record
+(benches/lib/op_match.spi). A bench prints no figure when either fails. The
+six written-out guards are gone.
+
+Covered by: the conducting and op_match cases in tests/measure/run_tests.sh
+(a dead state with the kick armed, a stuck-low state, either side of both
+limits, a failure at either end of a sweep, missing and garbled inputs),
+and every row that reads these benches.
+
+R23 Stage 1 out of regulation at the bottom of the range
+--------------------------------------------------------
+
+Failing case (serious): the gate stack held four gate-source voltages, so
+XPG ran in triode at 1.6 V and 70 C at every corner (79 mV of drain voltage
+against a saturation voltage of 133 mV at ss). VO fell 15 to 19 mV from 1.7
+to 1.6 V, which set the line sensitivity at 70 C and moved VO by up to 1.7%
+under ripple at the 70 C, 1.6 V crossings.
+
+Fix: the sense pair runs at a sixth of its former density (a replica of a
+third of stage 2, a quarter-unit sense current, XS1 and XSN 240 and 60 um),
+which lowers the stack without moving VO (design notes, note 27). XPG keeps
+at least 61 mV over its saturation voltage at every corner and crossing on
+the schematic, and VO − VREF is 0.348 V at ff, 0 C, its lowest.
+
+Covered by: own row stage1_low_supply_gain (headroom bench, VO's supply gain
+from 1.6 to 1.7 V, at most 20 mV/V at 0 and 70 C, every corner), the
+locked stage1_headroom row at 0 and 70 C, and the crossings.
+
+R24 Start-up resting on a near-stall
+------------------------------------
+
+Failing case (serious): on the whole circuit at slow, VO sat 10 to 13 mV
+above VREF from about 0.5 to 2.6 ms before it took off, and VREF left its
+1% band for the last time 3.01 ms after the ramp. The kick's current went
+into VO and VREF through the replica in reverse, and nothing drove the gate
+stack until they had charged (design notes, note 28).
+
+Fix: part of the kick is drawn from VBP, so the gate stack charges from the
+start, and the kick holds until VO is above the hv threshold.
+
+Covered by: own row top_settling (the top bench's VREF within 1% of a second
+macro's operating point after its supply ramp, at most 5 ms at every
+corner), and the locked settling, startup and restart rows.
+
+R25 The drawn core's rows and pairs
+-----------------------------------
+
+Failing case (serious, layout): the first drawing was a set of
+one-dimensional rows, 547 by 206 um with 6% of it devices, a tap beside
+every unit and 500 um tracks on VBP, the kick node and VREF. XLV and XHV,
+which make VREF, sat 140 um apart, and the sense pair XS1 and XSN was
+neither interleaved nor dummied. Its non-port spines were ordered
+alphabetically, so the kick node trig ran 1.0 um from vg for 104 um on
+Metal3, 4.82 fF in the extraction and 2.3 times the direct VDD-to-vg
+wiring, while design note 23 put the remaining coupling in the risers.
+
+Fix: the second drawing of layout/fagra_core.py, 166.6 by 142.4 um. Each
+matched set is a two-dimensional common-centroid array in its own tap ring,
+generated with equal second moments. XLV and XRL share one centre with XHV,
+XRH and XMN, and XS1 and XSN are interleaved with dummies. The kick limit
+and the release devices lie outside the precision arrays, with the MIM
+capacitors over them (design notes, notes 30 and 31). Every channel and the
+spine bus are ordered by role, and the script stops if trig, kick or vdd
+would run beside vg, VREF, VO or the loop without a vss track between.
+Note 23 is corrected.
+
+Covered by: the goal on fagra_core.area_um2 (at most 25,000 um²), the
+project's GDS check of the matched groups (layout/check_matching.py, row
+core_matching, with its tests in tests/layout/test_check_matching.py and the
+planted fault stage2_units_swapped_layout, which only it catches), LU.b in
+``make rules``, DRC and LVS in ``signoff run signoff/core.toml``, and the
+role check in every ``make gds``.
+
+R26 Supply current of the kick's release
+----------------------------------------
+
+Failing case (moderate): the release branch copied a full loop unit at every
+corner, 7.5 nA at typ and 95 nA of the 566 nA at fast, to hold its switch
+against a leakage of 1 to 88 pA, and its threshold sink took 2.3 of the
+7.5 nA at typ, not the eighth its comment gave.
+
+Fix: the branch is an eighth of a unit (XPM 0.5 um), with a mirror gain of
+eight onto the kick node, and the threshold sink is gone (design notes,
+note 28). With the smaller unit of R23 the whole circuit draws about 380 nA
+at fast, 70 C, 3.3 V on the schematic.
+
+Covered by: own row top_supply_current_fast (the top bench's supply current
+at fast, at most 450 nA), and the slow-ramp, dip and mismatch start-up rows.
+
+R28 Datasheet prose behind the design
+-------------------------------------
+
+Failing case (moderate): the datasheet said that a level shifter whose
+output is high holds it through a VDDL collapse, and that the follower's
+input floats while deselected. The shifter now returns low and the input is
+parked.
+
+Fix: the test-mode section and the rest of the datasheet's prose were read
+against the cells and corrected.
+
+Covered by: reading; no test reads prose.
