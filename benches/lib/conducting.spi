@@ -8,8 +8,8 @@
 * The core has a zero-current state, and with the kick armed it draws 16.7 nA
 * there, more than the conducting core at slow, so the current alone cannot
 * tell the two apart. VO sits within 0.1 V of VREF in every dead state found
-* and 0.37 V or more above it when conducting, so VO - VREF decides. The
-* current floor of 1 nA is a quarter of the lowest conducting current (4.1 nA
+* and 0.34 V or more above it when conducting, so VO - VREF decides. The
+* current floor of 1 nA is a third of the lowest conducting current (2.9 nA
 * at slow, 0 C, 1.6 V) and five times the kick pull-up's leakage at fast,
 * 70 C, so it still catches a dead core whose kick is not armed.
 let conducting_ok       = 0

@@ -1,12 +1,13 @@
 # Fagra
 
 Fagra is an always-on nanoamp voltage reference IP for a primary-cell
-power-management chip on IHP SG13G2. A subthreshold first stage on sg13_hv
-devices regulates an output VO that supplies nothing but a two-transistor
-second stage, so the supply gain of VREF is the product of the two stages'
-supply gains (the nested supply). A capacitor kick starts the first stage and
-switches off once its loop conducts. A locked test mode brings VO or VREF
-through a follower, or ground alone, to a pad.
+power-management chip on IHP SG13G2. A subthreshold first stage, mostly of
+sg13_hv devices, regulates an output VO that supplies only a two-transistor
+second stage and the first stage's own third-size copy of it, so the supply
+gain of VREF is the product of the two stages' supply gains (the nested
+supply). A capacitor kick starts the first stage and lets go once VO is up.
+A locked test mode brings VO or VREF through a follower, or ground alone, to
+a pad.
 
 ```
  VDD ──┬────────────────┬───────────────────────┬──────────────┐
@@ -111,7 +112,7 @@ Two commands do the set-up:
 | `make` | Builds the controller and the core's GDS and simulates the whole circuit at typical, then prints VREF, VO and the main supply current from the run's values table (the core from its extraction, the other cells from schematics) |
 | `make test` | What CI runs: the controller's Icarus tests and co-simulation, the tests of the project's own measurements and layout rule check, the rule check on the drawn core, then `signoff run signoff/fagra.toml` and `signoff run signoff/core.toml`, whole |
 | `make gds` | Draws the core, build/gds/fagra_core.gds, from layout/fagra_core.py |
-| `make rules` | The project's LU.b and wide-metal spacing check on the drawn core |
+| `make rules` | The project's LU.b and wide-metal spacing check and its check of the matched groups on the drawn core |
 | `make flow` | The controller through the kit's stock OpenROAD flow into build/flow, with its violations and slack |
 | `make ctrl-logic` | The controller's logic bench and reset test in Icarus, into build/logic |
 | `make model-params` | Refits the model at typical from a `signoff sim` run and rewrites model/fagra_model_typ.svh |
@@ -151,7 +152,7 @@ signoff/pending, which CI prints.
 | model/ | The real-number model and its committed typical parameters |
 | tb/ | The controller's logic bench around the model |
 | flow/ | The controller's OpenROAD configuration, constraints and flow script |
-| layout/ | The core's layout script, its picture and the project's layout rule check |
+| layout/ | The core's layout script, its picture, the project's layout rule check and its check of the matched groups |
 | crossings/ | The crossings configuration: the twelve crossings as corners, with the sign-off benches and their limits |
 | signoff/ | The configuration, the locked limits and the pending list |
 | doc/ | Datasheet with its curves and the scripts that write its tables and curves, design review, design notes, the stage-2 sizing note and the crossings table |
