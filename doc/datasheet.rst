@@ -7,12 +7,12 @@ Fagra nanoamp voltage reference
 
 Fagra is an always-on voltage reference of about 0.40 V for a primary-cell
 power-management chip on IHP SG13G2. It runs from 1.6 to 3.3 V, from 0 to
-70 C, and draws about 45 nA at 3.3 V and 27 C. It has no trim.
+70 C, and draws about 30 nA at 3.3 V and 27 C. It has no trim.
 
 The reference is a nested supply. A self-biased subthreshold first stage,
 mostly of sg13_hv devices, regulates its output VO with a flipped voltage
 follower (an hv PMOS pass device around an hv NMOS sense device). VO feeds
-nothing but a two-transistor second stage and the first stage's half-size
+nothing but a two-transistor second stage and the first stage's third-size
 copy of it, which sets the loop current. The second stage stacks a zero-Vgs
 sg13_lv NMOS over a diode-connected sg13_hv NMOS. The threshold difference of
 the two devices gives the CTAT term and their W/L ratio the PTAT term, so
@@ -22,8 +22,10 @@ that of either stage.
 
 A capacitor kick starts the first stage as the supply rises. Its current
 passes through a zero-Vgs copy of the stage-2 device, so the kick cannot drive
-VO above its range, and a mirror of the loop current discharges the kick
-node once the loop conducts.
+VO above its range, and it feeds both the replica and the PMOS mirror, so the
+first stage's gate stack charges from the start. A mirror of the loop current
+discharges the kick node once VO is above the hv threshold. On a supply that
+rises slowly or sits still, leakage keeps the kick armed until then.
 
 A locked test mode brings VO or VREF through a PMOS-input follower to a pad,
 or grounds the pad through the mux alone. The follower is biased from the
@@ -301,23 +303,27 @@ lower.
 
 Records too long for CI come from the model. The table below gives the two
 that ``make model-droop`` and ``make model-temperature`` wrote from the
-committed typical parameters (fitted at commit 6118557), against VREF of
-0.401259 V at 3.0 V and 27 C. They are figures of the model, not of the
+committed typical parameters (fitted at commit 9160f6a), against VREF of
+0.399367 V at 3.0 V and 27 C. They are figures of the model, not of the
 transistors.
 
 ================================================  =====================  ============================
 Record                                            VREF range (V)         Largest deviation
 ================================================  =====================  ============================
-VDD 3.0 to 1.6 V and back over 1 s, 27 C          0.401176 to 0.401259   −0.083 mV (−0.021 %), 1.6 V
-0 to 70 C in 1 C steps, 1.6 V (box 68.0 ppm/C)    0.400708 to 0.402619   +1.360 mV (+0.339 %), 70 C
-0 to 70 C in 1 C steps, 3.0 V (box 78.3 ppm/C)    0.400782 to 0.402982   +1.724 mV (+0.430 %), 70 C
-0 to 70 C in 1 C steps, 3.3 V (box 78.4 ppm/C)    0.400801 to 0.403006   +1.747 mV (+0.435 %), 70 C
+VDD 3.0 to 1.6 V and back over 1 s, 27 C          0.399284 to 0.399367   −0.082 mV (−0.021 %), 1.6 V
+0 to 70 C in 1 C steps, 1.6 V (box 69.7 ppm/C)    0.398845 to 0.400796   +1.430 mV (+0.358 %), 70 C
+0 to 70 C in 1 C steps, 3.0 V (box 70.6 ppm/C)    0.398920 to 0.400896   +1.529 mV (+0.383 %), 70 C
+0 to 70 C in 1 C steps, 3.3 V (box 70.8 ppm/C)    0.398939 to 0.400920   +1.554 mV (+0.389 %), 70 C
 ================================================  =====================  ============================
 
 9 Layout
 ========
 
-The drawn core measures 547 um by 206 um. Its matched groups are common-centroid
-arrays with end dummies, and VREF and VO are shielded from VDD by VSS metal.
+The drawn core measures 166.6 um by 142.4 um (23,717 um²). Each matched group
+is a two-dimensional common-centroid array with dummies in its own tap ring:
+the stage-2 pair with the first stage's replica and mirror on one centre, the
+sense pair of the flipped voltage follower, and the PMOS mirror. The MIM
+capacitors lie over the kick devices, and in every channel a VSS track
+stands between the nets that follow the supply and VG, VREF, VO or the loop.
 
 .. image:: ../layout/fagra_core.png
