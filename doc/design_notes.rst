@@ -655,3 +655,42 @@ centre but changes each device's second moment by a different amount: the
 GDS check found XHV, XRH and XMN 16% apart. Fix: no two rows of one matched
 set face each other (layout/fagra_core.py), and a matched row sits above
 every channel it shares, so only the listed row below it moves.
+
+32 VO under the converter's ripple with the second drawing
+==========================================================
+
+With the second drawing's extraction the top bench found VO 1.51, 1.69 and
+1.52% off its test-off value under the ripple at typ, slow and fast, against
+its own 1%, and 0.58% had been found on the schematic at typical (note 29).
+Each 1 MHz edge moved VO, and the ripple's onset moved it most.
+
+Attempts, each VO's largest excursion in the top bench (signoff sim on the
+extraction) or in a plain ngspice run of the extracted core under the same
+ripple at 3.0 V (typ) and 3.3 V (fast, ripple below the supply as the top
+bench adds it) and 1.6 V (slow, ripple above):
+
+==============================================================  ==================  ============================
+Change                                                          VO (%) typ, slow,   Outcome
+                                                                fast
+==============================================================  ==================  ============================
+None (loop tracks among the quiet nets, 22 fF from loop_out to  1.51, 1.69, 1.52    The loop follows each edge
+VO in the extraction)                                           (top bench)         and carried it into VO
+Loop and VBP tracks between vdd and the supply-following nets,  0.99, 1.03, 1.13    Kept: typ met, slow and fast
+a vss track between them and vg, VREF and VO (2.7 fF left)      (top bench)         still above 1%
+Extraction's wiring capacitance removed from the loop node      0.69 (fast, plain)  Shows the rest: 36 fF from
+                                                                                    the loop to quiet nets
+Pass device 2 by 2 um in place of 10 by 1 um                    0.95, 1.05, 0.90    VO's supply gain at 70 C
+                                                                (plain)             doubles; not taken
+Sense current of half a unit                                    0.85, 0.91, 0.94    The DC benches then fell
+                                                                (plain)             into the zero-current state
+                                                                                    on the extraction: not taken
+1 pF from VO to VSS                                             0.69 (fast, plain)  Stage-1 phase margin 39 deg:
+                                                                                    not taken
+==============================================================  ==================  ============================
+
+The lag of the loop node behind a supply edge, through the capacitance of
+its tracks and of the sense device's four drains to quiet nets against
+XCC, sets what is left. The sense current of half a unit cures it on the
+extraction but not the operating points of the DC benches, which stopped at
+the zero-current state at every corner. That row stays open in
+signoff/pending with these figures.

@@ -99,7 +99,9 @@ CAPACITORS = [
 AGGRESSORS = ["vdd", "trig", "kick"]
 VICTIMS    = ["vg", "vref", "vo"]
 # VBP and the loop must follow a supply edge, so they go beside vdd, and an
-# n-well on VDD lies under them wherever they cross the substrate.
+# n-well on VDD lies under them wherever they cross the substrate. They jump
+# with every edge as well: with the loop beside VO, 22 fF between the two
+# moved VO by 0.7% at each edge of the converter's ripple.
 SHIELDED   = ["loop_in", "loop_out", "vbp"]
 
 # -----------------------------------------------------------------------------
@@ -375,8 +377,10 @@ def unique_orders(labels):
 def order_tracks(nets):
     """Nets of one channel or of the bus in order across it, quiet to loud."""
     nets = set(nets)
-    victims = [net for net in VICTIMS + ["loop_out", "loop_in"] if net in nets]
-    aggressors = [net for net in ["vbp"] + AGGRESSORS if net in nets]
+    victims = [net for net in VICTIMS if net in nets]
+    # the loop nodes between vdd and vbp, so that every neighbour follows
+    # the supply as they do
+    aggressors = [net for net in ["kick", "trig", "vdd", "loop_out", "loop_in", "vbp"] if net in nets]
     others = sorted(nets - set(victims) - set(aggressors) - {"vss"})
     order = victims + ["vss"] + others + aggressors
     check_roles(order)
@@ -384,8 +388,8 @@ def order_tracks(nets):
 
 
 def check_roles(order):
-    loud = set(AGGRESSORS)
-    quiet = set(VICTIMS) | {"loop_in", "loop_out"}
+    loud = set(AGGRESSORS) | set(SHIELDED)
+    quiet = set(VICTIMS)
     for i, first in enumerate(order):
         for j in range(i + 1, len(order)):
             second = order[j]
@@ -1007,7 +1011,8 @@ def draw_shields(core, blocks, spine_x, reach, low):
     tie_x = (left + right) / 2
     core.tap(tie_x - 0.5, tie_y - 0.5, tie_x + 0.5, tie_y + 0.5, "n")
     core.via(VIA1, tie_x, tie_y)
-    core.box(METAL2, tie_x - 0.3, tie_y - TRACK / 2, spine_x["vdd"] + 0.3, tie_y + TRACK / 2)
+    reach_left, reach_right = sorted((tie_x, spine_x["vdd"]))
+    core.box(METAL2, reach_left - 0.3, tie_y - TRACK / 2, reach_right + 0.3, tie_y + TRACK / 2)
     core.via(VIA2, spine_x["vdd"], tie_y)
     reach["vdd"].append(tie_y)
 
