@@ -51,8 +51,13 @@ gives each row with signoff's status and its worst crossing, and the second
 each row's value at every crossing. A run that gave no value is shown as
 none, and signoff fails its row.
 
-The table holds the whole sweep of ``make crossings`` run on 2026-12-25 on
-commit 8f33f35 with the extracted core: 180 runs, 15 at each of the twelve
+The sweep has not been run on the second core (design notes, notes 27 to
+32, and its second drawing), and ``make crossings`` now runs it as a
+configuration of its own, which has not been run whole either. The table is
+the last whole sweep, made by the earlier script on the first core, and
+none of its figures stands for the present design. It holds the sweep of
+``make crossings`` run on 2026-12-25 on commit 8f33f35 with the extracted
+core: 180 runs, 15 at each of the twelve
 crossings. Every core bench (stage1_loop, headroom, line, the five startup
 ramps and the three restart runs) met its rows at every crossing, and so did
 the follower and the test path. Five figures failed:
