@@ -51,11 +51,17 @@ def load(path, seen=None):
 
 
 def rows_of(parts):
-    """Row name for each figure of the configuration."""
-    rows = {}
+    """Row name for each figure of the configuration. A row held at every
+    corner stands before one that names its corners."""
+    rows, narrowed = {}, set()
     for part in parts:
         for spec in part.get("spec", []):
-            rows.setdefault(spec["figure"], spec["name"])
+            figure = spec["figure"]
+            if figure not in rows or (figure in narrowed and "corners" not in spec):
+                rows[figure] = spec["name"]
+                narrowed.discard(figure)
+                if "corners" in spec:
+                    narrowed.add(figure)
     return rows
 
 

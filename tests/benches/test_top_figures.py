@@ -31,6 +31,13 @@ class Reading(unittest.TestCase):
         self.assertEqual(self.rows["top.vo_v"], "vo_output")
         self.assertEqual(self.rows["top.idd_na"], "supply_current_corners")
 
+    def test_row_held_at_every_corner_first(self):
+        every = {"name": "every", "figure": "top.idd_na"}
+        fast = {"name": "fast_only", "figure": "top.idd_na", "corners": ["fast"]}
+        for order in ([every, fast], [fast, every]):
+            with self.subTest(first=order[0]["name"]):
+                self.assertEqual(top_figures.rows_of([{"spec": order}])["top.idd_na"], "every")
+
     def test_typical(self):
         found = top_figures.read(CASES / "top_values.csv", self.rows, "typ")
         self.assertEqual(found, {"top.vref_v": 0.401259, "top.vo_v": 0.825615, "top.idd_na": 44.6134})
