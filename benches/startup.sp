@@ -47,7 +47,10 @@ set conducting_op = "$&conducting_ok"
 * -----------------------------------------------------------------------------
 let tstop = ramp + 6m
 set tstop = "$&tstop"
-tran 1u $tstop 0 10u
+* A 0.1 us first step: with 1 us, mismatch sample 20 at typical stopped on
+* a time step too small 29.5 us into the record, after a 1 us ramp, in the
+* middle of a smooth start (design notes, note 33).
+tran 0.1u $tstop 0 10u
 
 let idd_end = -i(vsup)[length(time) - 1]
 print idd_end

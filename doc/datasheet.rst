@@ -11,7 +11,9 @@ power-management chip on IHP SG13G2. It runs from 1.6 to 3.3 V, from 0 to
 
 The reference is a nested supply. A self-biased subthreshold first stage,
 mostly of sg13_hv devices, regulates its output VO with a flipped voltage
-follower (an hv PMOS pass device around an hv NMOS sense device). VO feeds
+follower (an hv PMOS pass device around an hv NMOS sense device), whose
+dominant pole is a MIM capacitor from the supply to the pass gate, with a
+thick-oxide gate capacitor on VO against the converter's ripple. VO feeds
 nothing but a two-transistor second stage and the first stage's third-size
 copy of it, which sets the loop current. The second stage stacks a zero-Vgs
 sg13_lv NMOS over a diode-connected sg13_hv NMOS. The threshold difference of
@@ -321,11 +323,13 @@ VDD 3.0 to 1.6 V and back over 1 s, 27 C          0.399284 to 0.399367   −0.08
 9 Layout
 ========
 
-The drawn core measures 166.6 um by 142.4 um (23,717 um²). Each matched group
+The drawn core measures 166.6 um by 146.0 um (24,317 um²). Each matched group
 is a two-dimensional common-centroid array with dummies in its own tap ring:
 the stage-2 pair with the first stage's replica and mirror on one centre, the
 sense pair of the flipped voltage follower, and the PMOS mirror. The MIM
 capacitors lie over the kick devices, and in every channel a VSS track
 stands between the nets that follow the supply and VG, VREF, VO or the loop.
+Each loop track has a VDD track beside it, so that its wiring capacitance
+follows the supply as the pass gate's capacitor does.
 
 .. image:: ../layout/fagra_core.png

@@ -686,11 +686,61 @@ Sense current of half a unit                                    0.85, 0.91, 0.94
                                                                                     on the extraction: not taken
 1 pF from VO to VSS                                             0.69 (fast, plain)  Stage-1 phase margin 39 deg:
                                                                                     not taken
+Gate-stack nodes n1, nm, n0 beside the quiet nets, a vdd track  1.03, 1.09 (slow,   Kept: n1 to the loop from 6.4
+beside each loop track in every channel (plain runs below all   fast, plain)        to 1.2 fF
+on this layout)
+XCC 1.3 and 1.5 times (4.9 and 5.6 pF)                          0.98, 0.97 and      No room within the area goal,
+                                                                0.92, 0.94 (slow,   start-up at slow 2.1 and 2.4
+                                                                fast, plain)        ms: not taken
+XCG three times (0.3 pF)                                        0.98, 1.04 (slow,   Too little
+                                                                fast, plain)
+0.3 pF on VO (XCV, a thick-oxide gate 4 by 19 um)               0.76, 0.82, 0.81    Kept: phase margin 50.6 to
+                                                                (plain); 0.75,      53.0 deg
+                                                                0.81, 0.82 (top
+                                                                bench)
 ==============================================================  ==================  ============================
 
 The lag of the loop node behind a supply edge, through the capacitance of
 its tracks and of the sense device's four drains to quiet nets against
-XCC, sets what is left. The sense current of half a unit cures it on the
-extraction but not the operating points of the DC benches, which stopped at
-the zero-current state at every corner. That row stays open in
-signoff/pending with these figures.
+XCC, sets what is left: a lagging loop node lets a pass current step
+through, which VO integrates until the quarter-unit sense current corrects
+the loop. Removing the loop's wiring capacitance to the gate-stack nodes,
+vg and VO in the extraction gave 0.89% at fast, and to VSS as well 0.72%;
+the layout script now keeps the gate stack's inner nodes on the quiet side
+of the vss track and runs a vdd track beside each loop track. A sense
+current of half a unit cured VO on the extraction, but the DC benches' op
+then stopped at 1.6 V in states that a transient from them leaves at once
+(VO 0.08 V at 27 C), or in the zero-current state at ss and fs, 0 C, which
+nodesets on vg did not cure.
+
+Fix: XCV, 0.3 pF from VO to VSS as the gate of an sg13_hv NMOS 4 by 19 um
+(4.0 fF per um² between 0.09 and 0.106 pF for 25 um² over the corners,
+plain ngspice; an lv gate of the same capacitance leaked 1.1 nA at 0.8 V,
+27 C, and 19 nA at 1.0 V, ff, 70 C), in a row of the release block, and the
+track order above. A capacitor on VO slows the integration of the pass
+current's step, and lowers the loop's second pole: 0.5 pF left 45.7 deg of
+phase margin, 0.3 pF 51 deg. The top bench on the extraction (signoff sim
+at typ, slow and fast) moves VO by 0.75, 0.81 and 0.82% under the ripple,
+and the whole circuit settles after its supply ramp in 1.11 ms at slow; the
+stage1_loop bench gives 50.6 to 53.0 deg at the three corners at 1.6 and
+3.3 V. The core is 24,317 um².
+
+33 A start-up run stopped by the time step
+==========================================
+
+One of the 60 runs of startup_mismatch, mismatch sample 20 at typical after
+a 1 us ramp, stopped with ngspice's "timestep too small" at node vdd, 29.5 us
+into the record. The waveforms up to that instant (plain ngspice of the same
+deck) show a smooth start: VO at 0.42 V and rising, VREF at 0.19 V, the kick
+node and VBP steady. The same deck passes that instant with a 60 us record
+in place of 6 ms, with gmin 1e-12 S, with trap in place of gear, or with a
+looser reltol, and it stops at the same instant with a 5 us step cap in
+place of 10 us: the stop follows ngspice's choice of steps, not a fault of
+the circuit. Its cause inside the solver was not found.
+
+Fix: the startup bench's first step is 0.1 us, as the restart bench's
+already was for a like stop. All 60 runs of the row then end with a start
+time (signoff sim of startup at typical, 1 us and 1 s ramps, 30 samples,
+on the core before note 32's XCV; the longest 0.169 ms after the 1 us
+ramp).
+

@@ -82,6 +82,7 @@ DEVICES = {
     "XMK2": ("nmosHV",  2.0,    5.0,    1,       "k1",       "trig",    "k2"),
     "XMK3": ("nmosHV",  2.0,    5.0,    1,       "k2",       "trig",    "k3"),
     "XMK4": ("nmosHV",  2.0,    5.0,    1,       "k3",       "trig",    "limit"),
+    "XCV":  ("nmosHV",  4.0,    19.0,   1,       "vss",      "vo",      "vss"),
 }
 
 # device   width (um)  height (um)  top plate  bottom plate
@@ -103,6 +104,11 @@ VICTIMS    = ["vg", "vref", "vo"]
 # with every edge as well: with the loop beside VO, 22 fF between the two
 # moved VO by 0.7% at each edge of the converter's ripple.
 SHIELDED   = ["loop_in", "loop_out", "vbp"]
+LOOP       = ["loop_in", "loop_out"]
+# The gate stack's inner nodes move with vg. Beside the loop node they coupled
+# 6.4 fF into it, which VO's ripple showed as much as the node's whole 12 fF to
+# the substrate.
+STACK      = ["n1", "nm", "n0"]
 
 # -----------------------------------------------------------------------------
 # Blocks
@@ -147,7 +153,7 @@ BLOCKS = [
     ("sense",    "right", "p",  1,           2,
      [("row", "sense", "down"), "channel", "channel", ("row", "sense", "up")]),
     ("release",  "right", "p",  0,           0,
-     [("row", ["XND", "XNO", "XNV", "XKB"], "down"), "channel", ("row", ["XMK1", "XMK2", "XMK3", "XMK4"], "up")]),
+     [("row", ["XND", "XNO", "XNV", "XKB"], "down"), "channel", ("row", ["XMK1", "XMK2", "XMK3", "XMK4", "XCV"], "up")]),
 ]
 
 # Capacitors over blocks whose devices match nothing: the block, the row (top
@@ -377,12 +383,19 @@ def unique_orders(labels):
 def order_tracks(nets):
     """Nets of one channel or of the bus in order across it, quiet to loud."""
     nets = set(nets)
+    # A loop node takes a vdd track beside it wherever it runs, so that its
+    # wiring capacitance follows the supply as XCC does.
+    if nets & set(LOOP):
+        nets.add("vdd")
     victims = [net for net in VICTIMS if net in nets]
+    # the gate stack's inner nodes lie with the quiet nets, the vss track
+    # between them and the rest
+    stack = [net for net in STACK if net in nets]
     # the loop nodes between vdd and vbp, so that every neighbour follows
     # the supply as they do
     aggressors = [net for net in ["kick", "trig", "vdd", "loop_out", "loop_in", "vbp"] if net in nets]
-    others = sorted(nets - set(victims) - set(aggressors) - {"vss"})
-    order = victims + ["vss"] + others + aggressors
+    others = sorted(nets - set(victims) - set(stack) - set(aggressors) - {"vss"})
+    order = victims + stack + ["vss"] + others + aggressors
     check_roles(order)
     return order
 
@@ -483,7 +496,8 @@ class Core:
             self.box(METAL1, gate_x - LINE / 2, y(width + GATE_CUT - CUT_END), gate_x + LINE / 2, tie_high)
         else:
             risers.append((gate_x, y(width + GATE_CUT - CUT_END), unit.gate))
-        if unit.drain != unit.source:
+        # a gate capacitor's drain and source meet at their track, past the gate riser
+        if unit.drain != unit.source or unit.gate != unit.source:
             risers.append((drain_x, base, unit.drain))
         elif unit.gate == unit.drain:
             self.box(METAL1, drain_x - LINE / 2, base, drain_x + LINE / 2, tie_high)
@@ -505,8 +519,11 @@ class Core:
             self.box(METAL1, x - LINE / 2, start, x + LINE / 2, end)
             self.via(VIA1, x, y)
             xs[index].append(x)
+        loop_spots = [x for index, net in enumerate(order) if net in LOOP for x in xs[index]]
         for index, (net, y) in enumerate(zip(order, centres)):
             spots = xs[index] or [block.bus_edge]
+            if net == "vdd" and loop_spots:
+                spots = spots + loop_spots   # the shield runs as far as the loop track
             self.tracks[net].append((y, min(spots), max(spots), block.name))
         if block.well == "p":
             for run in shielded_runs(order, centres):
