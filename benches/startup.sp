@@ -47,10 +47,13 @@ set conducting_op = "$&conducting_ok"
 * -----------------------------------------------------------------------------
 let tstop = ramp + 6m
 set tstop = "$&tstop"
-* A 0.1 us first step: with 1 us, mismatch sample 20 at typical stopped on
-* a time step too small 29.5 us into the record, after a 1 us ramp, in the
-* middle of a smooth start (design notes, note 33).
-tran 0.1u $tstop 0 10u
+* The step cap is a hundredth of the ramp, between 1 and 10 us. With a 10 us
+* cap the solver doubled its steps through a 100 us ramp at sf, 0 C, 3.3 V
+* and stopped on a time step too small after a 7 us step; so did mismatch
+* sample 20 at typical after a 1 us ramp (design notes, note 33).
+let tmax = min(10u, max(1u, ramp / 100))
+set tmax = "$&tmax"
+tran 0.1u $tstop 0 $tmax
 
 let idd_end = -i(vsup)[length(time) - 1]
 print idd_end

@@ -51,41 +51,30 @@ gives each row with signoff's status and its worst crossing, and the second
 each row's value at every crossing. A run that gave no value is shown as
 none, and signoff fails its row.
 
-The sweep has not been run on the second core (design notes, notes 27 to
-32, and its second drawing), and ``make crossings`` now runs it as a
-configuration of its own, which has not been run whole either. The table is
-the last whole sweep, made by the earlier script on the first core, and
-none of its figures stands for the present design. It holds the sweep of
-``make crossings`` run on 2026-12-25 on commit 8f33f35 with the extracted
-core: 180 runs, 15 at each of the twelve
-crossings. Every core bench (stage1_loop, headroom, line, the five startup
-ramps and the three restart runs) met its rows at every crossing, and so did
-the follower and the test path. Five figures failed:
+The table holds the whole run of ``make crossings`` on 2026-12-26 on
+commit a1cd7d6, the second core with its second drawing, every bench on the
+drawn core's extraction: every row but startup was met at all twelve
+crossings. The top bench counted no failure at any crossing, so VO held
+within 1% of its test-off value under the ripple everywhere; read from the
+run's records, VO moved 0.71 to 0.93% (worst ff_70c_1v6), against 1.19 to
+1.74% at the 70 C, 1.6 V crossings of the first core. The first stage's
+phase margin was at least 49.1 deg (ss_bcs), VO - VREF at least 0.351 V
+(fs_0c_1v6) and VO's supply gain from 1.6 to 1.7 V at most 5.37 mV/V; the
+whole circuit settled within 1.10 ms of its supply ramp (ss_bcs).
 
-- The top bench at the three crossings of 70 C and 1.6 V counted one
-  failure each: VO moved 1.74% at ff_70c_1v6, 1.41% at fs_70c_1v6 and 1.19%
-  at sf_70c_1v6 from its test-off value under the supply ripple, against the
-  bench's own 1%, while VREF held within 0.07%. XPG has too little drain
-  voltage there (design notes, notes 13 and 22, with ten recorded attempts). The
-  case stands in signoff/pending as crossing_vo_ripple.
-- The level-shifter bench did not finish within signoff's 30 minutes at
-  ss_0c_3v3 and sf_0c_3v3. The cause was the bench's current tolerance, not
-  the cell (design notes, note 25). With it mended, the bench at those two
-  crossings (``signoff sim crossings/crossings.toml lshift``, with the bench
-  as committed in c71e342) counted no failure, with a delay of 13.8 and
-  8.2 ns. The table below still holds the two time-outs of the whole
-  sweep.
+One of the 60 startup runs gave no value: at sf_0c_3v3 on a 100 us ramp
+ngspice stopped on a time step too small 15.0 us into the record, and
+signoff failed the startup row for it (shown as none below). The cause was
+the bench's step cap, not the circuit (design notes, note 33). With the
+bench's step capped at a hundredth of the ramp, the startup bench run alone
+at the twelve crossings (``signoff sim crossings/crossings.toml startup``,
+the bench as committed after a1cd7d6) met the row in all 60 runs, the
+longest 1.83 ms at ss_bcs after a 1 us ramp.
 
-The sweep before it, on the same layout with a smaller kick capacitor and
-the default gmin, failed at every operating-point bench at fs_0c_1v6 and at
-start-up at ss_bcs (5.65 ms); design notes, note 23, gives both and their
-fixes. Earlier sweeps ran on the schematic while the test path and the core
-were changing; their records are not kept.
-
-The top bench over ten fixed-seed mismatch samples at typical (the command
-of ``make top-mismatch`` with ``-j 2``, on commit 8f33f35) counted no failure in any sample: VO held
-within 0.72 to 0.75% of its test-off value under the ripple, VREF within
-0.028%, VO peaked at 0.934 V at most and stayed at least 0.408 V above VREF.
-
+The sweeps before it ran on the first core and drawing: the last, on commit
+8f33f35, failed VO's hold under the ripple at ff, fs and sf at 70 C, 1.6 V
+and timed out the level-shifter bench at ss_0c_3v3 and sf_0c_3v3 (design
+notes, notes 13, 22 and 25); an earlier one failed the operating point at
+fs_0c_1v6 and start-up at ss_bcs (note 23). Their tables are not kept.
 
 .. include:: crossings_table.rst

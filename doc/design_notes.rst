@@ -733,14 +733,20 @@ a 1 us ramp, stopped with ngspice's "timestep too small" at node vdd, 29.5 us
 into the record. The waveforms up to that instant (plain ngspice of the same
 deck) show a smooth start: VO at 0.42 V and rising, VREF at 0.19 V, the kick
 node and VBP steady. The same deck passes that instant with a 60 us record
-in place of 6 ms, with gmin 1e-12 S, with trap in place of gear, or with a
-looser reltol, and it stops at the same instant with a 5 us step cap in
-place of 10 us: the stop follows ngspice's choice of steps, not a fault of
-the circuit. Its cause inside the solver was not found.
+in place of 6 ms, with a 1 us step cap, with gmin 1e-12 S, with trap in
+place of gear, or with a looser reltol, and it stops at the same instant
+with a 5 us step cap in place of 10 us: the stop follows ngspice's choice of
+steps, not a fault of the circuit.
 
-Fix: the startup bench's first step is 0.1 us, as the restart bench's
-already was for a like stop. All 60 runs of the row then end with a start
-time (signoff sim of startup at typical, 1 us and 1 s ramps, 30 samples,
-on the core before note 32's XCV; the longest 0.169 ms after the 1 us
-ramp).
+A first step of 0.1 us in place of 1 us let that run finish, but the
+crossings run of a1cd7d6 (make crossings) then stopped one startup run the
+same way: sf_0c_3v3 on a 100 us ramp, 15.0 us in. Its record shows why: all
+in subthreshold, the solver doubled its step from 0.5 us to 7.2 us within
+the ramp, accepted a point at 15.0 us and found no step from there. A 1 us
+step cap, trap, trtol = 1 or abstol = 1e-13 each let it finish (start 0.81
+ms); a 1 us first step also did, and gear with maxord = 2 or chgtol = 1e-16
+did not. The cause inside the solver was not found.
 
+Fix: the startup bench caps its step at a hundredth of the ramp, between 1
+and 10 us, so a short ramp and the record after it are taken in steps of at
+most 1 us.

@@ -164,4 +164,6 @@ signoff/pending, which CI prints.
 ## 4 Open items
 
 Every part of the specification is built. signoff/pending lists what is
-still open, and CI prints it after each run.
+still open, and CI prints it after each run; it is empty. The trim DAC,
+which the specification leaves to later work, and the whole macro drawn
+with its abstract are not built yet.
