@@ -52,24 +52,21 @@ each row's value at every crossing. A run that gave no value is shown as
 none, and signoff fails its row.
 
 The table holds the whole run of ``make crossings`` on 2026-12-26 on
-commit a1cd7d6, the second core with its second drawing, every bench on the
-drawn core's extraction: every row but startup was met at all twelve
-crossings. The top bench counted no failure at any crossing, so VO held
-within 1% of its test-off value under the ripple everywhere; read from the
-run's records, VO moved 0.71 to 0.93% (worst ff_70c_1v6), against 1.19 to
-1.74% at the 70 C, 1.6 V crossings of the first core. The first stage's
-phase margin was at least 49.1 deg (ss_bcs), VO - VREF at least 0.351 V
-(fs_0c_1v6) and VO's supply gain from 1.6 to 1.7 V at most 5.37 mV/V; the
+commit e6b2589, the second core with its second drawing, every bench on the
+drawn core's extraction. It ended SIGNOFF PASS: every row was met at all
+twelve crossings. The top bench counted no failure at any crossing, so VO
+held within 1% of its test-off value under the ripple everywhere; read from
+the run's records, VO moved 0.71 to 0.93% (worst ff_70c_1v6), against 1.19
+to 1.74% at the 70 C, 1.6 V crossings of the first core. The first stage's
+phase margin was at least 49.1 deg (ss_bcs), VO - VREF at least 0.356 V
+(fs_0c_1v6) and VO's supply gain from 1.6 to 1.7 V at most 5.37 mV/V. Every
+start-up ended within 1.83 ms of its ramp (ss_bcs, 1 us ramp), and the
 whole circuit settled within 1.10 ms of its supply ramp (ss_bcs).
 
-One of the 60 startup runs gave no value: at sf_0c_3v3 on a 100 us ramp
-ngspice stopped on a time step too small 15.0 us into the record, and
-signoff failed the startup row for it (shown as none below). The cause was
-the bench's step cap, not the circuit (design notes, note 33). With the
-bench's step capped at a hundredth of the ramp, the startup bench run alone
-at the twelve crossings (``signoff sim crossings/crossings.toml startup``,
-the bench as committed after a1cd7d6) met the row in all 60 runs, the
-longest 1.83 ms at ss_bcs after a 1 us ramp.
+The run before it, on commit a1cd7d6 with the same circuit and drawing,
+met every row but startup: one of its 60 runs, sf_0c_3v3 on a 100 us ramp,
+stopped in ngspice on a time step too small, which the bench's step cap
+then mended (design notes, note 33).
 
 The sweeps before it ran on the first core and drawing: the last, on commit
 8f33f35, failed VO's hold under the ripple at ff, fs and sf at 70 C, 1.6 V

@@ -724,7 +724,7 @@ at typ, slow and fast) moves VO by 0.75, 0.81 and 0.82% under the ripple,
 and the whole circuit settles after its supply ramp in 1.11 ms at slow; the
 stage1_loop bench gives 50.6 to 53.0 deg at the three corners at 1.6 and
 3.3 V. The core is 24,317 um². At the twelve crossings (make crossings on
-a1cd7d6) the top bench counted no failure, VO moved 0.71 to 0.93% under the
+e6b2589) the top bench counted no failure, VO moved 0.71 to 0.93% under the
 ripple (read from the records; worst ff, 70 C, 1.6 V), and the phase margin
 was at least 49.1 deg (ss devices, bcs passives, 0 C, 1.6 V).
 
