@@ -98,17 +98,21 @@ s_gnd    output     To fagra_top s_gnd
 
 The reference is specified under the conditions in the table below.
 
-================================  ==========  ==========  ==========
-Condition                         Min         Typ         Max
-================================  ==========  ==========  ==========
-Main supply VDD                   1.6 V       3.0 V       3.3 V
-Logic supply VDDL                 1.08 V      1.2 V       1.32 V
-Temperature                       0 C         27 C        70 C
-Load on VREF                                              2 pF
-Load on the pad                                           30 pF
-VDD for the test path             2.5 V                   3.3 V
-Ripple at the VDD pin, 1 MHz                              100 mV pk-pk
-================================  ==========  ==========  ==========
+==========================================  ==========  ==========  ==========
+Condition                                   Min         Typ         Max
+==========================================  ==========  ==========  ==========
+Main supply VDD                             1.6 V       3.0 V       3.3 V
+Logic supply VDDL                           1.08 V      1.2 V       1.32 V
+Temperature                                 0 C         27 C        70 C
+Load on VREF                                                        2 pF
+Load on the pad                                                     30 pF
+VDD for the test path                       2.5 V                   3.3 V
+Ripple at the VDD pin, 1 MHz, triangular                            100 mV pk-pk
+==========================================  ==========  ==========  ==========
+
+The pad takes no DC load. The follower sources at most its tail current
+(follower_tail line of section 5), so the pad must be read by a meter whose
+input current is negligible against it.
 
 Every figure is judged at the three corners in the table below, and rows
 with their own supply or temperature points sweep them at each corner.
@@ -252,7 +256,9 @@ VO, VREF and ground in turn:
 
 A frame is a start bit (1), the 16-bit key 0xF4A7 sent MSB first, a 2-bit
 select and a stop bit (1), sampled on rising TCK edges. TCK runs at up to
-100 kHz. The select codes are given in the table below.
+100 kHz. TM must return low after the stop bit and stay low between frames.
+A TM held high starts a new frame, whose wrong key opens every gate. The
+select codes are given in the table below.
 
 ======  ========  ==========  ==================
 Select  Follower  Input gate  Pad gate
@@ -269,14 +275,20 @@ One TCK cycle after the stop bit the pad gates open, and on the next the input
 gates open. Two cycles later the new pad gate closes, onto the idle follower's
 output, and 16 cycles after that the new input gate closes and starts the
 follower. The pad should be read at least 1.5 ms after the input gate closes.
+The VO and VREF readings hold the specification's 12 mV with the triangular
+ripple of section 4 on VDD. Square ripple of 100 mV pk-pk with fast edges
+during a reading makes the VREF reading fail that limit, so VREF must be read
+with the ripple triangular or the converters stopped.
 
 Every flip-flop is reset by RST_N without a clock, and no register state
 closes the VO and VREF gates together or the follower-output and ground gates
 together. Each level shifter powers up with its output low, so a late or
 missing logic supply leaves the pad open. If VDDL collapses while a shifter's
 output is high, the fall of VDDL is coupled into its latch and the output
-returns low within 10 us of VDDL leaving its range, so every gate opens and
-the follower stops. Once VDDL returns the shifters follow the controller
+returns low within 10 us of VDDL leaving its range when VDDL falls within
+10 us, so every gate opens and the follower stops. A slower fall releases it
+later, once VDDL has fallen part way, and the pad stays connected and the
+follower on until then. Once VDDL returns the shifters follow the controller
 again, which should then be reset by RST_N.
 
 The follower's tail current in test mode is the follower_tail line of

@@ -466,3 +466,10 @@ Fix: the test-mode section and the rest of the datasheet's prose were read
 against the cells and corrected.
 
 Covered by: reading; no test reads prose.
+
+R29 Test-path conditions the datasheet left out
+-----------------------------------------------
+
+Failing case (moderate): no ripple shape, DC pad load, TM level between
+frames or slow VDDL fall was given for a reading. Fix: sections 4 and 7 now
+state each. Covered by: reading; no run reads prose.
