@@ -467,9 +467,9 @@ against the cells and corrected.
 
 Covered by: reading; no test reads prose.
 
-R29 Test-path conditions the datasheet left out
------------------------------------------------
+R29 Conditions of a reading
+---------------------------
 
-Failing case (moderate): no ripple shape, DC pad load, TM level between
-frames or slow VDDL fall was given for a reading. Fix: sections 4 and 7 now
-state each. Covered by: reading; no run reads prose.
+Failing case (moderate, from runs after this review): the datasheet gave no
+ripple shape, pad DC load, TM level between frames or slow VDDL fall. Fix:
+sections 4 and 7 state them. Covered by: reading.
